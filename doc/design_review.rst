@@ -1,0 +1,151 @@
+====================================
+dabram design review of the plan
+====================================
+
+1 Scope
+=======
+
+The plan of the macro was reviewed twice against the specification before
+design work, by reading and arithmetic only. The first review found the eight
+cases R1 to R8. A second review added the cases S1 to S5, which were then
+simulated on the first transistor-level cut where a circuit existed. Each case
+below gives the failing case, its severity, the fix or the reason for none, and
+the test or run that covers it. Runs named here are recorded in section 3.
+
+2 Cases
+=======
+
+The table below lists every case of both reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Write bitlines returned to both-low while the far WWL was still high,
+       erasing the written row; WWLEN before the address settled glitched the
+       old row.
+     - blocker
+     - dabram_wdrv drives WBL/WBLB from the data flops at all times, and the
+       data flops are clocked only on write edges. WWLEN rises one delay cell
+       after the write flop, past the predecoder.
+     - Bench ``write`` (real control, decoder and header, far cell read back
+       after WWL falls) at tt, and by hand at ss and fs; ``function`` at every
+       corner.
+   * - R2
+     - Precharge resumed while SAE was high and the far RWL on, so an open
+       latch read 1 on every 0.
+     - serious
+     - PREB is the OR of RWLEN, SAE and the replica far-end RWL. The sense
+       latch cuts RBL off on the rising edge of SAE and regenerates.
+     - Bench ``sense`` (precharge re-enabled while SAE is high, value checked
+       after SAE falls); ``trim`` at sf and ss; ``read_energy`` at tt.
+   * - R3
+     - The model counted the wordline delay twice.
+     - serious
+     - Model access is CLK to RWLEN, plus START to SAE, plus SAE to Q.
+     - Not built yet: the model bench (row model_agreement), listed pending.
+   * - R4
+     - The kept trim margin lies between one and two steps; a tracking step
+       spread pushed ss access to 19 to 21 ns.
+     - serious
+     - Code 000 is a tracking base delay; the seven steps are long-channel
+       starved stages with a small spread over corners.
+     - Bench ``sedelay`` (step at every corner); ``trim`` prints the first
+       correct code, the kept code and the step.
+   * - R5
+     - The step floor ignored the latch lead, untested read stacks and the
+       trim temperature.
+     - serious
+     - Step floor 2.6 ns at the fastest 0.8 V point; read rows at 0 C and
+       70 C at every corner.
+     - ``trim`` at both temperatures; the mismatch trim run at ff is still to
+       be recorded (pending).
+   * - R6
+     - The self-test wrapper had no reset and Q was unknown after reset.
+     - serious
+     - RST_N, a rising-edge TEST_START and Q held at 0 until the first read.
+     - Not built yet: the Icarus reset test, listed pending.
+   * - R7
+     - The CPU budget overran the 30-minute CI aim.
+     - serious
+     - Benches run short patterns; the write sample and faults aim at short
+       benches.
+     - The CPU time of each bench at tt is recorded in the README.
+   * - R8
+     - The standby line for control was too small.
+     - minor
+     - Control 8 nA, array 8 nA, total 32 nA of 40 nA.
+     - ``standby`` prints the current of each block from split supplies.
+   * - S1
+     - Sign-off trimmed again at each temperature, while a production part
+       keeps its 27 C code, so a drift at 0 C or 70 C was never checked.
+     - serious
+     - ``trim`` searches at 0.8 V and 27 C and measures access and margin at
+       the row's own temperature with that code held.
+     - ``trim`` at 0 C and 70 C at every corner (rows read_access and
+       sense_margin).
+   * - S2
+     - The write row was not tied to the macro's own wordline pulse and float
+       window.
+     - serious
+     - ``write`` uses the real control, decoder and header, including their
+       mismatch samples, and counts a write only if all 16 cells hold the new
+       data after WWL falls.
+     - ``write`` at sf, 0 C and 70 C, 30 samples (row write_time).
+   * - S3
+     - Rows 0, 5, 10 and 15 never exercise 12 of the 16 decoder rows, so a
+       predecode wiring slip passes.
+     - serious
+     - A decoder bench steps all 16 addresses and checks that only the
+       addressed RWL, WWL and header gate respond.
+     - ``rowdec`` at every corner (own row rowdec_decode); the planted fault
+       ``rowdec_row1_predecode``.
+   * - S4
+     - Standby current depends on the stored data, and the bench left it
+       undefined.
+     - serious
+     - The standby state is 15 rows holding the complement of the last
+       written word, in both polarities; the larger current is the figure.
+     - ``standby`` at tt (row standby_current).
+   * - S5
+     - The model could trim to another code than the transistors, hidden by
+       simulating the transistors at the model's code.
+     - serious
+     - The model's read criterion will use the measured latch lead, and its
+       trimmed access will be compared with the transistors at the code their
+       own search keeps.
+     - Not built yet: the model bench, listed pending with this rule.
+
+3 Recorded runs
+===============
+
+The runs below were made on the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Case
+     - Run
+     - Result
+   * - R1
+     - ``signoff sim signoff/dabram.toml write --corner tt --samples 0``
+     - RUN_R1_TT
+   * - R1
+     - ``scripts/spicerun bench/write.sp --corner ss`` and ``--corner fs``
+     - RUN_R1_CORNERS
+   * - R2
+     - ``scripts/spicerun bench/sense.sp --corner tt``
+     - RUN_R2
+   * - R4
+     - ``scripts/spicerun bench/sedelay.sp`` at every corner at 0.8 V
+     - RUN_R4
+   * - R8
+     - ``signoff sim signoff/dabram.toml standby --corner tt``
+     - RUN_R8

@@ -1,0 +1,92 @@
+* ============================================================================
+* dabram_sense.spice  read-bitline precharge, sense latch, output
+* ============================================================================
+* Stacked pairs carry their diffusion as in the bitcell: contacted ends are
+* 0.34 um long and the uncontacted middle node is 0.18 um, split in two.
+
+.subckt dabram_sense RBL PREB SAE Q VDD VSS
+
+* ----------------------------------------------------------------------------
+* precharge
+* ----------------------------------------------------------------------------
+* 0 V to 95 % well inside 3 ns, ss
+XPC   RBL   PREB  VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+* local sense enable
+* ----------------------------------------------------------------------------
+* Only XEN1/XEP1 load SAE. The N-heavy skew switches SAEB early on the
+* slow SAE edge.
+* 1.2 fF of SAE per column
+XEN1  SAEB  SAE   VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XEP1  SAEB  SAE   VDD VDD sg13_lv_pmos w=0.20u l=0.13u ng=1
+* fans out to 4 gates
+XEN2  SAED  SAEB  VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
+XEP2  SAED  SAEB  VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1
+* drives 2 gates
+XEN3  SAEDB SAED  VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XEP3  SAEDB SAED  VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+* pass gate, open while SAE is low
+* ----------------------------------------------------------------------------
+* The pass gate closes on SAED and SAEDB, the last two enable stages.
+* Near mid-rail both pass devices are barely on at 0.8 V, so S trails RBL
+* and a late close lets it catch up before the decision.
+* min, keeps RBL and S light
+XTN   RBL   SAEDB S   VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XTP   RBL   SAED  S   VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+* sense latch
+* ----------------------------------------------------------------------------
+* P/N = 4 puts the trip at 0.52 VDD, tt
+XSP   SB    S     VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+XSN   SB    S     VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* clocked feedback, on while SAE is high
+* min, S is under 2 fF
+XFP1  FP    SB    VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.0135p as=0.051p  pd=0.255u ps=0.98u
+XFP2  S     SAEDB FP  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p  as=0.0135p pd=0.98u  ps=0.255u
+XFN1  FN    SB    VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0135p as=0.051p  pd=0.255u ps=0.98u
+XFN2  S     SAED  FN  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p  as=0.0135p pd=0.98u  ps=0.255u
+
+* ----------------------------------------------------------------------------
+* output latch, transparent while SAE is high
+* ----------------------------------------------------------------------------
+* input stage, QL follows S
+* 2x min, sets SAE to Q
+XIP1  IP    SB    VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.027p  as=0.102p  pd=0.33u  ps=1.28u
+XIP2  QL    SAEB  IP  VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.102p  as=0.027p  pd=1.28u  ps=0.33u
+XIN1  IN    SB    VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.027p  as=0.102p  pd=0.33u  ps=1.28u
+XIN2  QL    SAED  IN  VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p  as=0.027p  pd=1.28u  ps=0.33u
+
+* storage inverter
+* drives the Q driver, fanout 2.4
+XLP   QLB   QL    VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
+XLN   QLB   QL    VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+
+* hold feedback, on while SAE is low
+* min, never fights the input stage
+XHP1  HP    QLB   VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.0135p as=0.051p  pd=0.255u ps=0.98u
+XHP2  QL    SAED  HP  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p  as=0.0135p pd=0.98u  ps=0.255u
+XHN1  HN    QLB   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0135p as=0.051p  pd=0.255u ps=0.98u
+XHN2  QL    SAEB  HN  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p  as=0.0135p pd=0.98u  ps=0.255u
+
+* ----------------------------------------------------------------------------
+* Q driver
+* ----------------------------------------------------------------------------
+* 4x min, drives 10 fF
+XQP   Q     QLB   VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1
+XQN   Q     QLB   VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+* wire loads
+* ----------------------------------------------------------------------------
+XC_S     S     VSS cparasitic c=0.30f
+XC_SAEB  SAEB  VSS cparasitic c=0.30f
+XC_SAED  SAED  VSS cparasitic c=0.50f
+XC_SAEDB SAEDB VSS cparasitic c=0.30f
+XC_QL    QL    VSS cparasitic c=0.20f
+
+.ends dabram_sense

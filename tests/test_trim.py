@@ -1,0 +1,109 @@
+# ============================================================================
+# test_trim.py  trim search and read measurement
+# ============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import trim  # noqa: E402
+
+
+def values(**changes):
+    base = {"t_clk": 60e-9, "t_sae": 65e-9, "t_trip": 63e-9, "t_q_zero": 67e-9, "t_q_one": 66e-9,
+            "q_zero": 0.01, "q_one": 0.79, "half": 0.4}
+    return base | changes
+
+
+# ----------------------------------------------------------------------------
+# one read
+# ----------------------------------------------------------------------------
+def test_known_read():
+    result = trim.read_result(values())
+    assert result["correct"]
+    assert result["sae_ns"] == pytest.approx(5.0)
+    assert result["margin_ns"] == pytest.approx(2.0)
+    assert result["access_ns"] == pytest.approx(7.0)
+
+
+def test_sae_before_trip_gives_negative_margin():
+    assert trim.read_result(values(t_sae=62e-9))["margin_ns"] == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("zero, one, slowest", [(67e-9, 66e-9, 7.0), (66e-9, 68e-9, 8.0)])
+def test_access_is_the_later_output_in_either_order(zero, one, slowest):
+    assert trim.read_result(values(t_q_zero=zero, t_q_one=one))["access_ns"] == pytest.approx(slowest)
+
+
+@pytest.mark.parametrize("changes", [{"q_zero": 0.79}, {"q_one": 0.01}, {"q_zero": 0.79, "q_one": 0.01}])
+def test_wrong_bit_is_not_correct(changes):
+    assert not trim.read_result(values(**changes))["correct"]
+
+
+def test_output_that_never_moved_is_not_correct():
+    given = values()
+    del given["t_q_one"]
+    result = trim.read_result(given)
+    assert not result["correct"] and result["access_ns"] is None
+
+
+def test_no_trip_crossing_leaves_no_margin():
+    given = values()
+    del given["t_trip"]
+    assert trim.read_result(given)["margin_ns"] is None
+
+
+@pytest.mark.parametrize("name", ["t_clk", "t_sae", "q_zero", "half"])
+def test_missing_value_fails(name):
+    given = values()
+    del given[name]
+    with pytest.raises(trim.TrimError):
+        trim.read_result(given)
+
+
+def test_log_values_and_garbled_value():
+    text = "t_clk               =  6.000000e-08\nt_sae = 6.5e-08 targ= 1\nDoing analysis at TEMP = 27.0\n"
+    assert trim.read_values(text) == {"t_clk": 6e-08, "t_sae": 6.5e-08}
+    with pytest.raises(trim.TrimError):
+        trim.read_values("t_sae = failed\n")
+
+
+# ----------------------------------------------------------------------------
+# search
+# ----------------------------------------------------------------------------
+def fake(first_correct):
+    asked = []
+
+    def read(code):
+        asked.append(code)
+        return {"correct": first_correct is not None and code >= first_correct, "sae_ns": 4.0 + 3.0 * code,
+                "margin_ns": 3.0 * (code - 1), "access_ns": 10.0 + 3.0 * code}
+
+    return read, asked
+
+
+def test_search_keeps_one_guard_step():
+    read, asked = fake(2)
+    first, kept, results = trim.search(read)
+    assert (first, kept) == (2, 3)
+    assert asked == [0, 1, 2, 3]
+    assert results[kept]["sae_ns"] - results[first]["sae_ns"] == pytest.approx(3.0)
+
+
+def test_search_from_code_zero():
+    read, asked = fake(0)
+    assert trim.search(read)[:2] == (0, 1)
+
+
+def test_no_guard_step_left_fails_the_part():
+    read, asked = fake(7)
+    first, kept, _ = trim.search(read)
+    assert (first, kept) == (7, None)
+
+
+def test_no_code_reads():
+    read, asked = fake(None)
+    first, kept, _ = trim.search(read)
+    assert (first, kept) == (None, None)
+    assert asked == list(range(8))

@@ -110,21 +110,7 @@ def standby():
                 f"meas tran {name}_{block}_avg avg i(v{name}_{block}) from={settle_ns}n to={end}n",
                 f"meas tran {name}_{block}_early avg i(v{name}_{block}) from={settle_ns - window_ns}n to={settle_ns}n",
             ]
-        total = " + ".join(f"{name}_{block}_avg" for block in BLOCKS)
-        early = " + ".join(f"{name}_{block}_early" for block in BLOCKS)
-        lines += [f"let {name}_total_na = -({total}) * 1e9", f"let {name}_early_na = -({early}) * 1e9"]
-        lines += [f"let {name}_{block}_na = -{name}_{block}_avg * 1e9" for block in BLOCKS]
-    lines += [
-        "* the larger polarity is the figure",
-        "let standby_na = p_total_na",
-        "if n_total_na gt p_total_na",
-        "  let standby_na = n_total_na",
-        "end",
-        "print " + " ".join(f"{name}_{block}_na" for name in "pn" for block in BLOCKS),
-        "print p_early_na p_total_na n_early_na n_total_na standby_na",
-        ".endc",
-        "",
-    ]
+    lines += ["* bench/measure.py adds the blocks and takes the larger polarity", ".endc", ""]
     return "\n".join(lines)
 
 
@@ -221,32 +207,22 @@ def write():
         "let half = v(vdd)[0] / 2",
         "meas tran t_wwl_rise when v(wwl15)=$&half rise=1",
         "meas tran t_wwl_fall when v(wwl15)=$&half fall=1",
-        "let slowest = 0",
-        "let held = 0",
     ]
     for column in range(BITS):
         lines += [
             f"let flip{column} = v(xr15c{column}.q) - v(xr15c{column}.qb)",
-            f"meas tran t_cross when flip{column}=0 rise=1",
-            "if t_cross gt slowest",
-            "  let slowest = t_cross",
-            "end",
-            f"meas tran after find flip{column} at={end - 1}n",
-            "let held = held + (after gt half)",
+            f"meas tran t_cross_c{column} when flip{column}=0 rise=1",
+            f"meas tran after_c{column} find flip{column} at={end - 1}n",
+            f"let held_c{column} = after_c{column} gt half",
         ]
     lines += [
-        "* a write counts only if all 16 cells hold the new data after WWL has fallen",
-        "let wwl_ns = (t_wwl_fall - t_wwl_rise) * 1e9",
-        "print held wwl_ns",
-        "if (held eq 16) and (t_wwl_fall lt $&end_time)",
-        "  let write_time_ns = (slowest - t_wwl_rise) * 1e9",
-        "  print write_time_ns",
-        "end",
+        f"let run_end = {(end - 1) * 1e-9:g}",
+        "print run_end " + " ".join(f"held_c{column}" for column in range(BITS)),
+        "* bench/measure.py takes the slowest cell, if all 16 hold the new data after WWL fell",
         ".endc",
         "",
     ]
-    text = "\n".join(lines)
-    return text.replace("$&end_time", f"{(end - 1) * 1e-9:g}")
+    return "\n".join(lines)
 
 
 if __name__ == "__main__":

@@ -124,7 +124,7 @@ def trip_deck(header, netlist, temp):
 def deck(header, netlist, code, temp, trip_v):
     """The read deck: CLK reads row 14, then row 15; columns 14 and 15 are whole, row 15 is whole."""
     edges = [FIRST_EDGE_NS, FIRST_EDGE_NS + PERIOD_NS]
-    end = edges[-1] + PERIOD_NS * 0.8
+    end = edges[-1] + PERIOD_NS
     lines = [
         f"* trim read at code {code:03b}",
         f".include {header}",
@@ -195,6 +195,13 @@ def deck(header, netlist, code, temp, trip_v):
     return "\n".join(lines)
 
 
+def log_errors(log):
+    """The lines of an ngspice log that void its run. A measure that finds nothing is no
+    failure here: its value is simply missing, and read_result decides what that means."""
+    return [line for line in log.split("\n") if re.search(r"^\s*(Error|error:|Fatal)|Timestep too small|simulation\(s\) aborted", line)
+            and not re.match(r"\s*Error: measure\s", line)]
+
+
 def simulate(folder, name, text):
     """Run one deck; a crash or an ngspice error fails. Returns the printed values."""
     path = folder / f"{name}.sp"
@@ -202,7 +209,7 @@ def simulate(folder, name, text):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode or re.search(r"(?m)^\s*(Error|error:|Fatal)|Timestep too small|simulation\(s\) aborted", log):
+    if done.returncode or log_errors(log):
         raise TrimError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
     return read_values(log)
 

@@ -72,42 +72,30 @@ XWF    write_flag    CLK           WEN           write_reset_b VDD           VSS
 XWS    write_settled write_flag    VDD           VSS           sg13g2_dlygate4sd3_1
 XWWL   WWLEN         write_flag    write_settled VDD           VSS           sg13g2_and2_1
 
-* The delay cells of the chain run from their own rail, switched on by WF and
-* held on by T3. They would leak about 2 nA at tt, a quarter of the standby
-* budget. A cell powered up from rest pulses its output, so every tap is
-* gated by T1 on the main supply, which rises after the rail is up and falls
-* one cell delay after WF clears.
-* double drive, the rail of eleven delay cells
-XCPWR  chain_vdd     write_flag    restore_end   VDD           VSS           sg13g2_or2_2
+* The chain runs from the main supply. It leaks about 2 nA at tt, which the
+* standby budget carries, and has no powered-down nodes left floating.
 
-* float window, T2
-XFL1   float1        write_settled chain_vdd     VSS           sg13g2_dlygate4sd3_1
-XFG1   float_tap1    write_settled float1        VDD           VSS           sg13g2_and2_1
-XFL2   float2        float_tap1    chain_vdd     VSS           sg13g2_dlygate4sd3_1
-XFG2   float_tap2    write_settled float2        VDD           VSS           sg13g2_and2_1
-XFL3   float3        float_tap2    chain_vdd     VSS           sg13g2_dlygate4sd3_1
-XFG3   float_tap3    write_settled float3        VDD           VSS           sg13g2_and2_1
-XFL4   float4        float_tap3    chain_vdd     VSS           sg13g2_dlygate4sd3_1
-XFG4   float_tap4    write_settled float4        VDD           VSS           sg13g2_and2_1
-XFL5   float5        float_tap4    chain_vdd     VSS           sg13g2_dlygate4sd3_1
-XFG5   float_tap5    write_settled float5        VDD           VSS           sg13g2_and2_1
-XFL6   float6        float_tap5    chain_vdd     VSS           sg13g2_dlygate4sd3_1
-XFG6   float_tap6    write_settled float6        VDD           VSS           sg13g2_and2_1
-XFL7   float7        float_tap6    chain_vdd     VSS           sg13g2_dlygate4sd3_1
-XFG7   float_tap7    write_settled float7        VDD           VSS           sg13g2_and2_1
-XFL8   float8        float_tap7    chain_vdd     VSS           sg13g2_dlygate4sd3_1
-XFG8   float_end     write_settled float8        VDD           VSS           sg13g2_and2_1
+* float window, T2: eleven cells keep it above 2.5 ns at ff, 1.32 V
+XFL1   float1        write_settled VDD           VSS           sg13g2_dlygate4sd3_1
+XFL2   float2        float1        VDD           VSS           sg13g2_dlygate4sd3_1
+XFL3   float3        float2        VDD           VSS           sg13g2_dlygate4sd3_1
+XFL4   float4        float3        VDD           VSS           sg13g2_dlygate4sd3_1
+XFL5   float5        float4        VDD           VSS           sg13g2_dlygate4sd3_1
+XFL6   float6        float5        VDD           VSS           sg13g2_dlygate4sd3_1
+XFL7   float7        float6        VDD           VSS           sg13g2_dlygate4sd3_1
+XFL8   float8        float7        VDD           VSS           sg13g2_dlygate4sd3_1
+XFL9   float9        float8        VDD           VSS           sg13g2_dlygate4sd3_1
+XFL10  float10       float9        VDD           VSS           sg13g2_dlygate4sd3_1
+XFL11  float_end     float10       VDD           VSS           sg13g2_dlygate4sd3_1
 
 * T2 falls after WWLEN when WF clears, so FLOAT cannot pulse at the end
 XFLOAT FLOAT         float_end     WWLEN         VDD           VSS           sg13g2_nor2b_1
 
 * restore, T3, clears WF
-XRS1   restore1      float_end     chain_vdd     VSS           sg13g2_dlygate4sd3_1
-XRG1   restore_tap1  write_settled restore1      VDD           VSS           sg13g2_and2_1
-XRS2   restore2      restore_tap1  chain_vdd     VSS           sg13g2_dlygate4sd3_1
-XRG2   restore_tap2  write_settled restore2      VDD           VSS           sg13g2_and2_1
-XRS3   restore3      restore_tap2  chain_vdd     VSS           sg13g2_dlygate4sd3_1
-XRG3   restore_end   write_settled restore3      VDD           VSS           sg13g2_and2_1
+XRS1   restore1      float_end     VDD           VSS           sg13g2_dlygate4sd3_1
+XRS2   restore2      restore1      VDD           VSS           sg13g2_dlygate4sd3_1
+XRS3   restore3      restore2      VDD           VSS           sg13g2_dlygate4sd3_1
+XRS4   restore_end   restore3      VDD           VSS           sg13g2_dlygate4sd3_1
 
 * T1 stretches the reset one cell delay past WF clearing
 XWRST  write_reset_b restore_end   write_settled VDD           VSS           sg13g2_nand2_1

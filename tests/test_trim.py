@@ -107,3 +107,9 @@ def test_no_code_reads():
     first, kept, _ = trim.search(read)
     assert (first, kept) == (None, None)
     assert asked == list(range(8))
+
+
+def test_log_errors():
+    assert trim.log_errors("Error: measure  t_q_zero  when(WHEN) : out of interval\n") == []
+    assert trim.log_errors("doAnalyses: TRAN:  Timestep too small; time = 3e-07\n")
+    assert trim.log_errors("Error: unknown subckt: dabram_sense\n")

@@ -1,0 +1,16 @@
+# Whole-macro benches: start-up and tolerance
+
+The write bench first started from a DC operating point with every bitcell set by `.ic`. The many latches
+of the control and sense columns defeated direct Newton and gmin stepping, and source stepping took about
+100 s of a 225 s run at tt. The macro-level benches now skip the operating point (`uic`): the supply is on
+at t = 0, every bitcell starts from its `.ic`, and the first clock edge comes 30 ns later, after the
+control's one-shots have cleared themselves. Inputs change 25 ns before each edge, which first put the
+first change at a negative time and gave a warning on every input source; the first edge moved from 10 ns
+to 30 ns.
+
+At reltol = 1e-3 the function bench at ff, 1.32 V, 70 C read row 0 as 7777 in place of 5555. The cells of
+columns 1, 5, 9 and 13 of row 0 flipped at 130.2 ns, when the address changed for the write of row 10,
+with their write wordline at 0 V. Identical cells in columns 3, 7, 11 and 15 did not, so the flip was the
+solver landing in the latch's other state across one 0.1 ns step, not a circuit effect. At fs the same
+bench stopped with "timestep too small" at 291 ns. With reltol = 5e-4 both runs are clean, and every
+macro-level bench now runs at 5e-4 with gear integration.

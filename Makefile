@@ -12,7 +12,7 @@ BENCH   ?= function
 GENERATED := spice/dabram_array.spice spice/dabram.spice \
              bench/function.sp bench/standby.sp bench/read_energy.sp bench/write.sp
 
-.PHONY: all run sim check test signoff clean
+.PHONY: all run sim blocks check test signoff clean
 
 all: $(VENV)/.done $(GENERATED)
 
@@ -39,6 +39,12 @@ run: all
 
 sim: all
 	signoff sim signoff/dabram.toml $(BENCH) --corner $(CORNER)
+
+# block benches by hand, one corner
+blocks: all
+	@for bench in sense sedelay ctrl; do \
+	  $(PYTHON) scripts/spicerun bench/$$bench.sp --corner $(CORNER) --out build/run/$$bench-$(CORNER) \
+	    | grep -E "^[a-z_0-9]+ *= *[-0-9.]" || exit 1; done
 
 # ---------------------------------------------------------------- checks
 test: all

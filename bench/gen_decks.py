@@ -46,7 +46,7 @@ def function():
         *ruled("cells start opposite to what is written, the rest at 3333"),
         *cell_states("xdut.xcore.xarray", start),
         "",
-        ".option method=gear",
+        ".option method=gear reltol=5e-4",
         ".save v(vdd) v(clk) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
         "",
         ".control",
@@ -98,7 +98,7 @@ def standby():
     end = settle_ns + window_ns
     lines += [
         "",
-        ".option method=gear",
+        ".option method=gear reltol=5e-4",
         ".save " + " ".join(f"i(v{name}_{block})" for name in "pn" for block in BLOCKS),
         "",
         ".control",
@@ -135,7 +135,7 @@ def read_energy():
         *ruled("row 0 all ones, row 1 all zeros, the rest at 3333"),
         *cell_states("xdut.xcore.xarray", {row: 0x3333 for row in range(16)} | {0: 0xFFFF, 1: 0x0000}),
         "",
-        ".option method=gear",
+        ".option method=gear reltol=5e-4",
         ".save v(vdd) i(vdd) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
         "",
         ".control",
@@ -199,7 +199,7 @@ def write():
     saves = " ".join(f"v(xr15c{column}.q) v(xr15c{column}.qb)" for column in range(BITS))
     lines += [
         "",
-        ".option method=gear",
+        ".option method=gear reltol=5e-4",
         f".save v(vdd) v(wwl15) v(vvdd15) {saves}",
         "",
         ".control",

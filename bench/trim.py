@@ -175,7 +175,8 @@ def deck(header, netlist, code, temp, trip_v):
         lines.append(f".ic v(xr{row}c{column}.q)={{{one}*vdd}} v(xr{row}c{column}.qb)={{{1 - one}*vdd}}")
 
     lines += [
-        ".option method=gear reltol=5e-4",
+        "* static pins carry only gate leakage, so current tolerance is 100 pA",
+        ".option method=gear reltol=5e-4 abstol=1e-10",
         f".save v(vdd) v(clk) v(sae) v(rbl{ZERO_COLUMN}) v(q{ZERO_COLUMN}) v(q{ONE_COLUMN})",
         ".control",
         f"tran 0.05n {end:g}n 0 1n uic",

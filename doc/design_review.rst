@@ -136,16 +136,26 @@ The runs below were made on the schematic netlists.
      - Result
    * - R1
      - ``signoff sim signoff/dabram.toml write --corner tt --samples 0``
-     - RUN_R1_TT
+     - All 16 cells of row 15 hold FFFF after WWL falls; written in 0.32 ns,
+       WWL 14.1 ns.
    * - R1
      - ``scripts/spicerun bench/write.sp --corner ss`` and ``--corner fs``
-     - RUN_R1_CORNERS
+     - ss, 0 C: all 16 held, 0.42 ns, WWL 18.2 ns. fs, 70 C: all 16 held,
+       0.22 ns, WWL 13.5 ns.
+   * - R1
+     - ``signoff sim signoff/dabram.toml write`` (sf, 0 C and 70 C, 30
+       samples each)
+     - Mean plus 3 sigma 0.42 ns at 0 C; every sample held its data.
    * - R2
      - ``scripts/spicerun bench/sense.sp --corner tt``
-     - RUN_R2
+     - Reads of 0 and 1 correct with precharge turned back on while SAE is
+       high (read0_ok = 1, read1_ok = 1); SAE to Q 0.98 ns.
    * - R4
-     - ``scripts/spicerun bench/sedelay.sp`` at every corner at 0.8 V
-     - RUN_R4
+     - ``scripts/spicerun bench/sedelay.sp`` at tt, ss, sf, fs and ff at
+       0.8 V
+     - Step 1.94 ns at ff, 0 C and 3.82 ns at ss, 0 C: a spread of 1.97
+       against the 1.35 of the plan. The rows read_access and sense_margin
+       are still met at every corner; the spread stays on the pending list.
    * - R8
      - ``signoff sim signoff/dabram.toml standby --corner tt``
      - RUN_R8

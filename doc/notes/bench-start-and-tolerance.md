@@ -14,3 +14,9 @@ with their write wordline at 0 V. Identical cells in columns 3, 7, 11 and 15 did
 solver landing in the latch's other state across one 0.1 ns step, not a circuit effect. At fs the same
 bench stopped with "timestep too small" at 291 ns. With reltol = 5e-4 both runs are clean, and every
 macro-level bench now runs at 5e-4 with gear integration.
+
+The first whole sign-off run at reltol = 5e-4 still stopped twice with "timestep too small": the function
+bench at ss at 645 ns (trouble with node wen) and the trim read at sf, 70 C (trouble with node trim2). Both
+nodes are static input pins behind 2 kOhm, whose only current is picoamperes of gate leakage, so Newton could
+not meet the default current tolerance of 1 pA on them. The trim read converged with abstol = 1e-10. Every
+macro-level bench but standby now uses it; standby, which measures nanoamperes, keeps the default.

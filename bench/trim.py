@@ -28,6 +28,9 @@ ROW = 15
 SETUP_ROW = 14
 # column 15 reads a 0 with its other cells at 1; column 14 reads a 1 over 15 leaking 0s
 ZERO_COLUMN, ONE_COLUMN = 15, 14
+# ngspice can stop with "timestep too small" on a read (seen at sf, 70 C); the read is then
+# run again at the next tolerance, and the figures come from the first run that completes.
+TOLERANCES = ["reltol=5e-4", "reltol=5e-4 abstol=1e-10", "reltol=1e-4 abstol=1e-10"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -121,7 +124,7 @@ def trip_deck(header, netlist, temp):
     ])
 
 
-def deck(header, netlist, code, temp, trip_v):
+def deck(header, netlist, code, temp, trip_v, tolerance=TOLERANCES[0]):
     """The read deck: CLK reads row 14, then row 15; columns 14 and 15 are whole, row 15 is whole."""
     edges = [FIRST_EDGE_NS, FIRST_EDGE_NS + PERIOD_NS]
     end = edges[-1] + PERIOD_NS
@@ -175,8 +178,7 @@ def deck(header, netlist, code, temp, trip_v):
         lines.append(f".ic v(xr{row}c{column}.q)={{{one}*vdd}} v(xr{row}c{column}.qb)={{{1 - one}*vdd}}")
 
     lines += [
-        "* static pins carry only gate leakage, so current tolerance is 100 pA",
-        ".option method=gear reltol=5e-4 abstol=1e-10",
+        f".option method=gear {tolerance}",
         f".save v(vdd) v(clk) v(sae) v(rbl{ZERO_COLUMN}) v(q{ZERO_COLUMN}) v(q{ONE_COLUMN})",
         ".control",
         f"tran 0.05n {end:g}n 0 1n uic",
@@ -239,7 +241,15 @@ def main():
                 raise TrimError(f"the sense latch shows no trip at {temp:g} C")
             trips[temp] = found["trip_v"]
             print(f"sense trip at {temp:g} C: {trips[temp]:.4f} V")
-        result = read_result(simulate(folder, f"read_{code:03b}_{temp:g}C", deck(header, netlist, code, temp, trips[temp])))
+        for attempt, tolerance in enumerate(TOLERANCES):
+            try:
+                name = f"read_{code:03b}_{temp:g}C" + f"_retry{attempt}" * bool(attempt)
+                result = read_result(simulate(folder, name, deck(header, netlist, code, temp, trips[temp], tolerance)))
+                break
+            except TrimError as error:
+                if attempt == len(TOLERANCES) - 1 or "ngspice failed" not in str(error):
+                    raise
+                print(f"{error}; running again with {TOLERANCES[attempt + 1]}")
         margin = "before the trip" if result["margin_ns"] is None else f"{result['margin_ns']:.3f} ns past the trip"
         print(f"code {code:03b} at {temp:g} C: {'correct' if result['correct'] else 'wrong'}, "
               f"SAE {result['sae_ns']:.3f} ns after CLK, {margin}")

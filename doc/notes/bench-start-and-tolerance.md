@@ -16,7 +16,11 @@ bench stopped with "timestep too small" at 291 ns. With reltol = 5e-4 both runs 
 macro-level bench now runs at 5e-4 with gear integration.
 
 The first whole sign-off run at reltol = 5e-4 still stopped twice with "timestep too small": the function
-bench at ss at 645 ns (trouble with node wen) and the trim read at sf, 70 C (trouble with node trim2). Both
-nodes are static input pins behind 2 kOhm, whose only current is picoamperes of gate leakage, so Newton could
-not meet the default current tolerance of 1 pA on them. The trim read converged with abstol = 1e-10. Every
-macro-level bench but standby now uses it; standby, which measures nanoamperes, keeps the default.
+bench at ss at 645 ns and the trim read at code 011 at sf, 70 C. ngspice names a static input pin behind
+2 kOhm as the trouble node (wen, clk, trim0 or trim2), but every stop falls within a few ns of an SAE edge,
+while the delay line's step stages ramp. The trim read completed with abstol = 1e-10. In the function bench
+at tt the same abstol moved a stop to 645 ns that reltol = 5e-4 alone does not show, cshunt = 1e-17 moved
+it to 288 ns, and reltol = 1e-4 was too slow to finish in the time at hand, so the cause is not found yet.
+The macro-level decks keep reltol = 5e-4. The trim search runs a read that stops again at abstol = 1e-10 and
+then at reltol = 1e-4, taking its figures from the first run that completes, and the function row stays on
+the pending list for its stop at ss.

@@ -89,7 +89,8 @@ The table below lists every case of both reviews.
      - ``trim`` searches at 0.8 V and 27 C and measures access and margin at
        the row's own temperature with that code held.
      - ``trim`` at 0 C and 70 C at every corner (rows read_access and
-       sense_margin).
+       sense_margin). The added step floor for the drift is not built: the
+       step spread is on the pending list.
    * - S2
      - The write row was not tied to the macro's own wordline pulse and float
        window.
@@ -158,4 +159,7 @@ The runs below were made on the schematic netlists.
        are still met at every corner; the spread stays on the pending list.
    * - R8
      - ``signoff sim signoff/dabram.toml standby --corner tt``
-     - RUN_R8
+     - 19.26 nA with ones written last, 18.60 nA with zeros: control 7.69,
+       decoder 3.42, array 3.38, delay line 1.12, columns 3.65 nA. Control
+       is just under its 8 nA line with the write delay chain on the main
+       supply.

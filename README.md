@@ -45,7 +45,35 @@ The macro contains the following blocks, one SPICE subcircuit each in `spice/`.
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout exists yet), from the sign-off run that
+`make check` makes (`signoff run signoff/dabram.toml`, run on a clean clone). That run ends SIGNOFF OPEN:
+nothing failed that is not on `signoff/pending`.
+
+| Row | Figure | Limit | Result | Where |
+|---|---|---|---|---|
+| function_tt | whole macro, bits read back right | 128 | 128 | tt |
+| function | the same at every corner | 128 | 128 at tt, ff, sf, fs; ss stopped by ngspice (pending) | all |
+| read_access | read access at 0.8 V after trim, code held from 27 C | 20 ns max | 11.67 ns | ss, 0 C |
+| sense_margin | SAE past the RBL trip after trim | 2 ns min | 2.85 ns | ff at 0.8 V, 0 C |
+| sense_margin_pretrim | the same at code 011 (printed) | none | 6.87 ns | ff at 0.8 V, 0 C |
+| read_access_0v7 | read access at 0.7 V (stretch) | 40 ns max | 11.94 ns | tt |
+| hold_snm | hold SNM at 0.8 V, mean - 3 sigma of 30 | 80 mV min | 284.1 mV | fs |
+| hold_snm_0v6 | hold SNM at 0.6 V, 70 C (stretch) | 40 mV min | 222.4 mV | ff |
+| write_time | row write with VVDD floating, mean + 3 sigma of 30 | 10 ns max | 0.42 ns | sf, 0 C |
+| write_margin | WBL level that flips a stored 1 (rating) | none | 128.6 mV | sf |
+| standby_current | clock stopped, worse data polarity | 40 nA max | 19.26 nA | tt |
+| read_energy | 16 bitlines discharge, 16 outputs toggle | 1 pJ max | 0.631 pJ | tt |
+| rowdec_decode | only the addressed RWL, WWL and header respond | 768 | 768 | every corner |
+
+The trim search keeps code 001 at every corner: code 000 already fires after the bitline trip, so the base
+delay is longer than the plan's. Standby splits as follows at tt (all ones written last): control 7.69 nA,
+decoder 3.42 nA, array 3.38 nA, delay line 1.12 nA, sense and write columns 3.65 nA. The standby bench takes
+the worse of two states, 15 rows holding the complement of the last written word of ones (19.26 nA) or of
+zeros (18.60 nA).
+
+The model, the self-test logic and its flow, the layout and the datasheet are not built, so their rows are on
+the pending list, as is the function row for its stop at ss. Hold SNM and read access are specified on the
+extracted cell and array, and are judged on the schematic until the layout exists.
 
 ## 3 Use
 
@@ -72,4 +100,22 @@ runs (`.ci/run`). One bench at one corner is run with `make sim BENCH=trim CORNE
 
 ## 5 Bench CPU time
 
-CPU_TABLE
+The user CPU time of one run of each bench at tt is listed below. Each was measured with `/usr/bin/time` on
+`scripts/spicerun` (the trim search on `bench/trim.py`, one point at 0 C) on this machine, with other
+simulations sharing it. The function, read_energy, write and trim times come from runs at abstol = 1e-10, the
+setting tried just before the present one, and that function run stopped at 645 of 730 ns, so a whole run is
+somewhat longer.
+
+| Bench | Circuit | CPU time at tt |
+|---|---|---|
+| function | whole macro, 12 cycles and a 100 ns pause | 700 s to 645 ns |
+| trim | worst columns and accessed row, decoder, delay line, control; 4 reads | 201 s |
+| standby | two whole macros, 5 us | 289 s |
+| read_energy | whole macro, two reads | 144 s |
+| write | one row, one column, decoder, control (one sample) | 52 s |
+| rowdec | decoder alone, 16 addresses | 49 s |
+| hold_snm | two cells, DC sweep (one sample) | 0.7 s |
+| write_margin | one cell, DC sweep | 0.5 s |
+| sense, sedelay, ctrl | block benches, `make blocks` | 27 s, 25 s, 84 s |
+
+A whole `make check` took 25 minutes on 8 cores (clean clone, this machine).

@@ -18,6 +18,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from measure import MeasureError, read_values
+
 TRIM_TEMP = 27
 PRETRIM_CODE = 0b011
 CODES = range(8)
@@ -31,26 +33,19 @@ ZERO_COLUMN, ONE_COLUMN = 15, 14
 # ngspice can stop with "timestep too small" on a read (seen at sf, 70 C); the read is then
 # run again at the next tolerance, and the figures come from the first run that completes.
 TOLERANCES = ["reltol=5e-4", "reltol=5e-4 abstol=1e-10", "reltol=1e-4 abstol=1e-10"]
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-class TrimError(Exception):
-    """The runs can't give a figure: a crash, a missing or garbled value."""
+# the runs can't give a figure: a crash, a missing or garbled value
+TrimError = MeasureError
+
+
+class SimulationStopped(TrimError):
+    """ngspice ended a run with an error, or stopped before its end."""
 
 
 # ----------------------------------------------------------------------------
 # measurement
 # ----------------------------------------------------------------------------
-def read_values(text):
-    """{name: float} of the lines 'name = number' that the read deck prints; a garbled value fails."""
-    values = {}
-    for name, word in re.findall(r"(?m)^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", text):
-        if not re.fullmatch(NUMBER, word):
-            raise TrimError(f"{name} has no value ({word})")
-        values[name] = float(word)
-    return values
-
-
 REQUIRED = ("t_clk", "t_sae", "q_zero", "q_one", "half")
 
 
@@ -213,7 +208,7 @@ def simulate(folder, name, text):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode or log_errors(log):
-        raise TrimError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
+        raise SimulationStopped(f"ngspice failed on {name}; see {folder / (name + '.log')}")
     return read_values(log)
 
 
@@ -242,14 +237,16 @@ def main():
             trips[temp] = found["trip_v"]
             print(f"sense trip at {temp:g} C: {trips[temp]:.4f} V")
         for attempt, tolerance in enumerate(TOLERANCES):
+            name = f"read_{code:03b}_{temp:g}C" + f"_retry{attempt}" * bool(attempt)
             try:
-                name = f"read_{code:03b}_{temp:g}C" + f"_retry{attempt}" * bool(attempt)
-                result = read_result(simulate(folder, name, deck(header, netlist, code, temp, trips[temp], tolerance)))
-                break
-            except TrimError as error:
-                if attempt == len(TOLERANCES) - 1 or "ngspice failed" not in str(error):
+                values = simulate(folder, name, deck(header, netlist, code, temp, trips[temp], tolerance))
+            except SimulationStopped as error:
+                if attempt == len(TOLERANCES) - 1:
                     raise
                 print(f"{error}; running again with {TOLERANCES[attempt + 1]}")
+                continue
+            result = read_result(values)
+            break
         margin = "before the trip" if result["margin_ns"] is None else f"{result['margin_ns']:.3f} ns past the trip"
         print(f"code {code:03b} at {temp:g} C: {'correct' if result['correct'] else 'wrong'}, "
               f"SAE {result['sae_ns']:.3f} ns after CLK, {margin}")

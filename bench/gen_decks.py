@@ -100,7 +100,7 @@ def standby():
     end = settle_ns + window_ns
     lines += [
         "",
-        ".option method=gear reltol=5e-4",
+        *TOLERANCE,
         ".save " + " ".join(f"i(v{name}_{block})" for name in "pn" for block in BLOCKS),
         "",
         ".control",

@@ -12,14 +12,14 @@ BENCH   ?= function
 GENERATED := spice/dabram_array.spice spice/dabram.spice \
              bench/function.sp bench/standby.sp bench/read_energy.sp bench/write.sp
 
-.PHONY: all run sim blocks check test signoff clean
+.PHONY: all run sim blocks check test signoff clean crossings trim-mismatch
 
-all: $(VENV)/.done $(GENERATED)
+all: $(VENV)/.done $(GENERATED) layout
 
 # ---------------------------------------------------------------- tools
 $(VENV)/.done:
 	/usr/bin/python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet pytest
+	$(PYTHON) -m pip install --quiet pytest klayout
 	touch $@
 
 # ---------------------------------------------------------------- generated netlists
@@ -31,6 +31,14 @@ spice/dabram.spice: spice/gen_top.py
 
 bench/function.sp bench/standby.sp bench/read_energy.sp bench/write.sp &: bench/gen_decks.py bench/stimulus.py
 	cd bench && ../$(PYTHON) gen_decks.py .
+
+# ---------------------------------------------------------------- layout
+.PHONY: layout
+layout: build/layout/dabram_core.gds
+
+build/layout/dabram_core.gds: layout/draw.py
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout LAYOUT_OUT=$@ klayout -zz -r layout/draw.py
 
 # ---------------------------------------------------------------- main job
 run: all
@@ -53,7 +61,20 @@ test: all
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: test signoff
+# CPU time counts every simulation that the run waited for, so it reads the
+# same on 2 cores as on 8
+check:
+	@/usr/bin/time -f "make check: %U s user and %S s system CPU time, %e s wall time" \
+	  $(MAKE) --no-print-directory test signoff
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- records outside CI
+crossings: all
+	$(PYTHON) scripts/crossings.py --jobs 4
+
+trim-mismatch: all
+	signoff sim records/trim_mismatch.toml trim --corner ff --at vdd=0.8 --at temp=0 -j 3 \
+	  --out build/trim-mismatch | tee build/trim-mismatch.log
+	$(PYTHON) scripts/trim_record.py build/trim-mismatch/spec/trim

@@ -137,12 +137,10 @@ CPRE  preb  0 40f
 .save v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7)
 .save v(dq8) v(dq9) v(dq10) v(dq11) v(dq12) v(dq13) v(dq14) v(dq15)
 .save v(xdut.read_flag) v(xdut.read_settled) v(xdut.write_flag) v(xdut.write_reset_b)
-.save v(xdut.write_settled) v(xdut.chain_vdd) v(xdut.float_end) v(xdut.restore_end)
-.save v(xdut.float1) v(xdut.float2) v(xdut.float3) v(xdut.float4)
-.save v(xdut.float5) v(xdut.float6) v(xdut.float7) v(xdut.float8)
-.save v(xdut.float_tap1) v(xdut.float_tap2) v(xdut.float_tap3) v(xdut.float_tap4)
-.save v(xdut.float_tap5) v(xdut.float_tap6) v(xdut.float_tap7)
-.save v(xdut.restore1) v(xdut.restore2) v(xdut.restore3) v(xdut.restore_tap1) v(xdut.restore_tap2)
+.save v(xdut.write_settled) v(xdut.float_end) v(xdut.restore_end)
+.save v(xdut.float1) v(xdut.float2) v(xdut.float3) v(xdut.float4) v(xdut.float5)
+.save v(xdut.float6) v(xdut.float7) v(xdut.float8) v(xdut.float9) v(xdut.float10)
+.save v(xdut.restore1) v(xdut.restore2) v(xdut.restore3)
 * Flop stack nodes charge through leakage for microseconds after the last
 * edge, so the idle stretch is long and the standby window comes at its end.
 .tran 0.2n 6u 0 5n
@@ -164,7 +162,7 @@ let wwlen_ns        = (t_wwlen_f - t_wwlen_r) * 1e9
 
 * last internal node back to rest after the first write
 let t_last = 0
-foreach node write_flag write_settled float1 float2 float3 float4 float5 float6 float7 float8 float_tap1 float_tap2 float_tap3 float_tap4 float_tap5 float_tap6 float_tap7 float_end restore1 restore2 restore3 restore_tap1 restore_tap2 restore_end chain_vdd
+foreach node write_flag write_settled float1 float2 float3 float4 float5 float6 float7 float8 float9 float10 float_end restore1 restore2 restore3 restore_end
   meas tran t_node when v(xdut.$node)=$&half fall=1 td=35n
   if t_node > t_last
     let t_last = t_node

@@ -12,7 +12,7 @@ VDD0   vdd0  0 {vdd}
 VSS    vss   0 0
 
 * a long pulse for all codes, then a short one 10 ns after it ends
-VSTART drive 0 PWL(0 0 2n 0 3n {vdd} 40n {vdd} 41n 0 51n 0 52n {vdd} 63n {vdd} 64n 0)
+VSTART drive 0 PWL(0 0 2n 0 3n {vdd} 60n {vdd} 61n 0 71n 0 72n {vdd} 83n {vdd} 84n 0)
 RSTART drive start 2k
 
 * ----------------------------------------------------------------------------
@@ -41,7 +41,7 @@ CL7 sae7 0 80f
 .save v(start) v(sae0) v(sae1) v(sae2) v(sae3) v(sae4) v(sae5) v(sae6) v(sae7) i(VDD0)
 
 .control
-tran 100p 80n uic
+tran 100p 100n uic
 let vh = 0.5*vecmax(v(start))
 let vs = vecmax(v(start))
 
@@ -73,8 +73,8 @@ let v90 = 0.9*vs
 meas tran tr7 trig v(sae7) val=$&v10 rise=1 td=1.5n targ v(sae7) val=$&v90 rise=1 td=1.5n
 
 * code 0 supply: standby after the last pulse, energy of the first pulse
-meas tran ileak avg i(VDD0) from=72n to=80n
-meas tran qpulse integ i(VDD0) from=1.8n to=50n
+meas tran ileak avg i(VDD0) from=92n to=100n
+meas tran qpulse integ i(VDD0) from=1.8n to=70n
 
 let delay_c0_ns = d0*1e9
 let delay_c1_ns = d1*1e9
@@ -88,6 +88,7 @@ let base_ns = delay_c0_ns
 compose steps values d1-d0 d2-d1 d3-d2 d4-d3 d5-d4 d6-d5 d7-d6
 let step_min_ns = vecmin(steps)*1e9
 let step_max_ns = vecmax(steps)*1e9
+let step_mean_ns = (d7-d0)/7*1e9
 compose falls values f0 f1 f2 f3 f4 f5 f6 f7
 let fall_ns = vecmax(falls)*1e9
 let rise_ns = tr7*1e9
@@ -95,5 +96,5 @@ let repeat_shift_ns = max(abs(r0-d0), abs(r1-d1))*1e9
 let standby_na = -ileak*1e9
 let energy_pj = -qpulse*vs*1e12
 print delay_c0_ns delay_c1_ns delay_c2_ns delay_c3_ns delay_c4_ns delay_c5_ns delay_c6_ns delay_c7_ns
-print base_ns step_min_ns step_max_ns fall_ns rise_ns repeat_shift_ns standby_na energy_pj
+print base_ns step_min_ns step_max_ns step_mean_ns fall_ns rise_ns repeat_shift_ns standby_na energy_pj
 .endc

@@ -105,3 +105,16 @@ def cell_states(path, rows):
             cell = f"{path}.xr{row}c{bit}"
             lines.append(f".ic v({cell}.q)={{{one}*vdd}} v({cell}.qb)={{{1 - one}*vdd}}")
     return lines
+
+
+def latch_states(ctrl, senses=None):
+    """.ic lines that clear every flop and the clock gate of the control and set each output
+    latch of the sense columns. From uic the identical flops otherwise sit near mid-rail
+    together and stop the solver at ss (see doc/notes)."""
+    flops = [f"xaq{bit}" for bit in range(4)] + [f"xdq{bit}" for bit in range(BITS)] + ["xrf", "xwf"]
+    lines = [f".ic v({ctrl}.{flop}.net5)=0 v({ctrl}.{flop}.net1)={{vdd}} v({ctrl}.{flop}.net2)={{vdd}}"
+             f" v({ctrl}.{flop}.net6)={{vdd}} v({ctrl}.{flop}.net4)=0" for flop in flops]
+    lines.append(f".ic v({ctrl}.xgate.net1)={{vdd}} v({ctrl}.xgate.int_gate)=0")
+    if senses:
+        lines += [f".ic v({senses}{bit}.ql)=0 v({senses}{bit}.qlb)={{vdd}}" for bit in range(BITS)]
+    return lines

@@ -19,6 +19,7 @@ import sys
 from pathlib import Path
 
 from measure import MeasureError, read_values
+from stimulus import latch_states
 
 TRIM_TEMP = 27
 PRETRIM_CODE = 0b011
@@ -32,7 +33,8 @@ SETUP_ROW = 14
 ZERO_COLUMN, ONE_COLUMN = 15, 14
 # ngspice can stop with "timestep too small" on a read (seen at sf, 70 C); the read is then
 # run again at the next tolerance, and the figures come from the first run that completes.
-TOLERANCES = ["reltol=5e-4", "reltol=5e-4 abstol=1e-10", "reltol=1e-4 abstol=1e-10"]
+# rshunt gives the floating read stacks of unselected cells a DC path, as in the macro benches.
+TOLERANCES = ["reltol=5e-4 rshunt=1e12", "reltol=5e-4 abstol=1e-10 rshunt=1e12", "reltol=1e-4 abstol=1e-10 rshunt=1e12"]
 
 
 # the runs can't give a figure: a crash, a missing or garbled value
@@ -46,12 +48,21 @@ class SimulationStopped(TrimError):
 # ----------------------------------------------------------------------------
 # measurement
 # ----------------------------------------------------------------------------
-REQUIRED = ("t_clk", "t_sae", "q_zero", "q_one", "half")
+REQUIRED = ("t_clk", "t_sae", "t_preb", "t_rwl", "q_zero", "q_one", "half")
+
+
+def tagged(values, mark):
+    """The values of one code's read, named without their tag; the DC trip is shared by every read."""
+    found = {name[:-len(mark)]: value for name, value in values.items() if name.endswith(mark)}
+    if "trip_v" in values:
+        found["trip_v"] = values["trip_v"]
+    return found
 
 
 def read_result(values):
     """What one read run shows. The read is correct when both bits are right and both outputs
-    moved to them; margin is None when SAE fired before RBL reached the trip at all."""
+    moved to them; margin is None when SAE fired before RBL reached the trip at all. The
+    precharge lead is positive when PREB rose before the read wordline."""
     if missing := [name for name in REQUIRED if name not in values]:
         raise TrimError(f"the read run printed no {', '.join(missing)}")
     moved = "t_q_zero" in values and "t_q_one" in values
@@ -61,6 +72,7 @@ def read_result(values):
         "sae_ns": (values["t_sae"] - values["t_clk"]) * 1e9,
         "margin_ns": (values["t_sae"] - values["t_trip"]) * 1e9 if "t_trip" in values else None,
         "access_ns": (max(values["t_q_zero"], values["t_q_one"]) - values["t_clk"]) * 1e9 if moved else None,
+        "preb_lead_ns": (values["t_rwl"] - values["t_preb"]) * 1e9,
     }
 
 
@@ -97,8 +109,20 @@ def _level(name, node, volts):
     return [f"V{name} {node}_src 0 {volts}", *_pin(name, node)]
 
 
+def missing_cells(row):
+    """A row that is not whole carries its 14 missing cells' line load: the first cut's 20, 18 and
+    6 fF, with each cell's estimated 0.3 fF of wire replaced by its extracted wire (RWL 1.25 fF,
+    WWL 1.94 fF, VVDD 1.01 fF)."""
+    return [f"CRWL{row} rwl{row} 0 33f", f"CWWL{row} wwl{row} 0 41f", f"CVV{row} vvdd{row} 0 16f"]
+
+
+def tag(code):
+    return f"_{code:03b}"
+
+
 def trip_deck(header, netlist, temp):
-    """The sense latch's own trip: RBL swept with SAE low and precharge off, where SB crosses S."""
+    """The sense latch's trip at nominal: RBL swept with SAE low, where SB crosses S. Without
+    mismatch every sense instance is the same device, so one instance stands for the deciding one."""
     return "\n".join([
         "* sense latch trip",
         f".include {header}",
@@ -119,12 +143,15 @@ def trip_deck(header, netlist, temp):
     ])
 
 
-def deck(header, netlist, code, temp, trip_v, tolerance=TOLERANCES[0]):
-    """The read deck: CLK reads row 14, then row 15; columns 14 and 15 are whole, row 15 is whole."""
+def deck(header, netlist, codes, temp, tolerance=TOLERANCES[0], trip=False, trip_v=None):
+    """The read deck: CLK reads row 14, then row 15; columns 14 and 15 are whole, row 15 is whole.
+    Each code is read in turn in one run, its measures tagged with the code. With trip, the
+    margin is taken at trip_v, or, where none is given, at the trip that a DC sweep of the
+    deciding latch finds first in the same run."""
     edges = [FIRST_EDGE_NS, FIRST_EDGE_NS + PERIOD_NS]
     end = edges[-1] + PERIOD_NS
     lines = [
-        f"* trim read at code {code:03b}",
+        f"* trim read at code {', '.join(f'{code:03b}' for code in codes)}",
         f".include {header}",
         f".temp {temp}",
         f".include {netlist}",
@@ -141,15 +168,16 @@ def deck(header, netlist, code, temp, trip_v, tolerance=TOLERANCES[0]):
     for bit in range(BITS):
         lines += _level(f"D{bit}", f"d{bit}", "0")
     for bit in range(3):
-        lines += _level(f"TRIM{bit}", f"trim{bit}", "{vdd}" if (code >> bit) & 1 else "0")
+        lines += [f".param trim{bit}={(codes[0] >> bit) & 1}", *_level(f"TRIM{bit}", f"trim{bit}", f"{{trim{bit}*vdd}}")]
 
     bus = lambda name, count: " ".join(f"{name}{index}" for index in range(count))
     lines += [
         f"XCTRL clk {bus('a', 4)} {bus('d', BITS)} ren wen sae rwlr {bus('aq', 4)} {bus('dq', BITS)} rwlen wwlen float preb vdd vss dabram_ctrl",
         f"XDEC {bus('aq', 4)} rwlen wwlen float {bus('rwl', 16)} {bus('wwl', 16)} {bus('vvdd', 16)} rwlr vdd vdd vss dabram_rowdec",
         "XDLY rwlen trim0 trim1 trim2 sae vdd vss dabram_sedelay",
-        "CSAE sae 0 12f",
-        "CPREB preb 0 12f",
+        "* stubs to the core's edge; the lines across the columns are in the drawn sense leaves",
+        "CSAE sae 0 2f",
+        "CPREB preb 0 2f",
     ]
     for bit in range(BITS):
         lines += [f"XSENSE{bit} rbl{bit} preb sae q{bit} vdd vss dabram_sense", f"CQ{bit} q{bit} 0 10f",
@@ -167,29 +195,68 @@ def deck(header, netlist, code, temp, trip_v, tolerance=TOLERANCES[0]):
             else:
                 states[(row, column)] = (column + row) & 1
         if row != ROW:
-            # rows that are not whole carry the 14 missing cells' wordline load
-            lines += [f"CRWL{row} rwl{row} 0 20f", f"CWWL{row} wwl{row} 0 18f", f"CVV{row} vvdd{row} 0 6f"]
+            lines += missing_cells(row)
     for (row, column), one in states.items():
         lines.append(f".ic v(xr{row}c{column}.q)={{{one}*vdd}} v(xr{row}c{column}.qb)={{{1 - one}*vdd}}")
+    lines += latch_states("xctrl", "xsense")
 
+    # Where no trip is given, a fixture switch forces the deciding column's RBL in a DC sweep,
+    # with SAE low, so the trip comes from that latch in this run: under mismatch another
+    # instance would be another draw. It opens 0.1 ns into the transient at 1e15 ohm and adds
+    # no load. The sweep starts from the precharged side, where the whole circuit's operating
+    # point converged more often, and takes one operating point only; its 10 mV steps put the
+    # crossing within 0.2 mV of a 3 mV sweep.
+    sweep = trip and trip_v is None
+    if sweep:
+        lines += [
+            ".csparam vddc={vdd}",
+            "VPROBE probe_src 0 {vdd}",
+            "VPROBEC probe_on 0 pwl(0 1 0.1n 1 0.2n 0)",
+            f"SPROBE rbl{ZERO_COLUMN} probe_src probe_on 0 probe_switch",
+            ".model probe_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15",
+        ]
+
+    second = edges[1]
     lines += [
         f".option method=gear {tolerance}",
-        f".save v(vdd) v(clk) v(sae) v(rbl{ZERO_COLUMN}) v(q{ZERO_COLUMN}) v(q{ONE_COLUMN})",
+        f".save v(vdd) v(clk) v(sae) v(preb) v(rwl{ROW}) v(rbl{ZERO_COLUMN}) v(q{ZERO_COLUMN}) v(q{ONE_COLUMN})",
+        f".save v(xsense{ZERO_COLUMN}.s) v(xsense{ZERO_COLUMN}.sb)",
         ".control",
-        f"tran 0.05n {end:g}n 0 1n uic",
-        "let half = v(vdd)[0] / 2",
-        "meas tran t_clk when v(clk)=$&half rise=2",
-        "meas tran t_sae when v(sae)=$&half rise=2",
-        f"meas tran t_trip when v(rbl{ZERO_COLUMN})={trip_v:.6g} fall=1 from={edges[1]}n",
-        f"meas tran t_q_zero when v(q{ZERO_COLUMN})=$&half fall=1 from={edges[1]}n",
-        f"meas tran t_q_one when v(q{ONE_COLUMN})=$&half rise=1 from={edges[1]}n",
-        f"meas tran q_zero find v(q{ZERO_COLUMN}) at={end - 1:g}n",
-        f"meas tran q_one find v(q{ONE_COLUMN}) at={end - 1:g}n",
-        "print half",
-        ".endc",
-        ".end",
-        "",
     ]
+    if sweep:
+        latch = f"xsense{ZERO_COLUMN}"
+        lines += [
+            "let vdd = vddc",
+            "let sweep_high = 0.75 * vdd",
+            "let sweep_low = 0.3 * vdd",
+            "dc VPROBE $&sweep_high $&sweep_low -10m",
+            f"meas dc trip_v find v({latch}.s) when v({latch}.sb)=v({latch}.s)",
+            "set tripv = $&trip_v",
+        ]
+    elif trip:
+        lines.append(f"set tripv = {trip_v:.6g}")
+    for index, code in enumerate(codes):
+        mark = tag(code)
+        if index:
+            lines += [f"alterparam trim{bit} = {(code >> bit) & 1}" for bit in range(3)] + ["reset"]
+        lines += [
+            f"tran 0.05n {end:g}n 0 1n uic",
+            f"let half{mark} = v(vdd)[0] / 2",
+            f"meas tran t_clk{mark} when v(clk)=$&half{mark} rise=1 from={second - 5}n",
+            f"meas tran t_sae{mark} when v(sae)=$&half{mark} rise=1 from={second - 5}n",
+            f"meas tran t_preb{mark} when v(preb)=$&half{mark} rise=1 from={second - 5}n",
+            f"meas tran t_rwl{mark} when v(rwl{ROW})=$&half{mark} rise=1 from={second - 5}n",
+        ]
+        if trip:
+            lines.append(f"meas tran t_trip{mark} when v(rbl{ZERO_COLUMN})=$tripv fall=1 from={second}n")
+        lines += [
+            f"meas tran t_q_zero{mark} when v(q{ZERO_COLUMN})=$&half{mark} fall=1 from={second}n",
+            f"meas tran t_q_one{mark} when v(q{ONE_COLUMN})=$&half{mark} rise=1 from={second}n",
+            f"meas tran q_zero{mark} find v(q{ZERO_COLUMN}) at={end - 1:g}n",
+            f"meas tran q_one{mark} find v(q{ONE_COLUMN}) at={end - 1:g}n",
+            f"print half{mark}",
+        ]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -227,55 +294,86 @@ def main():
     folder = Path(args.dir).resolve()
     header, netlist = Path(args.header).resolve(), Path(args.netlist).resolve()
 
+    # Under mismatch the trip must come from the deciding latch in its own run, because another
+    # instance is another draw. At nominal a one-instance DC deck gives the same trip and always
+    # converges, where the whole trim circuit's operating point was lost at sf, 0 C.
+    mismatch = "_mismatch" in header.read_text()
     trips = {}
 
-    def read(code, temp=TRIM_TEMP):
+    def nominal_trip(temp):
         if temp not in trips:
             found = simulate(folder, f"trip_{temp:g}C", trip_deck(header, netlist, temp))
             if "trip_v" not in found:
                 raise TrimError(f"the sense latch shows no trip at {temp:g} C")
             trips[temp] = found["trip_v"]
-            print(f"sense trip at {temp:g} C: {trips[temp]:.4f} V")
+        return trips[temp]
+
+    def read_codes(codes, temp=TRIM_TEMP, trip=False):
+        trip_v = nominal_trip(temp) if trip and not mismatch else None
         for attempt, tolerance in enumerate(TOLERANCES):
-            name = f"read_{code:03b}_{temp:g}C" + f"_retry{attempt}" * bool(attempt)
+            name = "read_" + "_".join(f"{code:03b}" for code in codes) + f"_{temp:g}C" + "_trip" * trip
+            name += f"_retry{attempt}" * bool(attempt)
             try:
-                values = simulate(folder, name, deck(header, netlist, code, temp, trips[temp], tolerance))
+                values = simulate(folder, name, deck(header, netlist, codes, temp, tolerance, trip, trip_v))
             except SimulationStopped as error:
                 if attempt == len(TOLERANCES) - 1:
                     raise
                 print(f"{error}; running again with {TOLERANCES[attempt + 1]}")
                 continue
-            result = read_result(values)
             break
-        margin = "before the trip" if result["margin_ns"] is None else f"{result['margin_ns']:.3f} ns past the trip"
+        if trip_v is not None:
+            values["trip_v"] = trip_v
+        return {code: report(code, temp, trip, values) for code in codes}
+
+    def report(code, temp, trip, values):
+        result = read_result(tagged(values, tag(code)))
+        if not trip:
+            margin = "trip not taken"
+        elif result["margin_ns"] is None:
+            margin = f"before the trip at {values['trip_v']:.4f} V"
+        else:
+            margin = f"{result['margin_ns']:.3f} ns past the trip at {values['trip_v']:.4f} V"
         print(f"code {code:03b} at {temp:g} C: {'correct' if result['correct'] else 'wrong'}, "
               f"SAE {result['sae_ns']:.3f} ns after CLK, {margin}")
         return result
 
+    def read(code):
+        return read_codes([code])[code]
+
+    # Only the reads whose margin is a figure take the trip: the search needs none.
     first, kept, results = search(read)
-    pretrim = results[PRETRIM_CODE] if args.temp == TRIM_TEMP and PRETRIM_CODE in results else read(PRETRIM_CODE, args.temp)
-    if pretrim["margin_ns"] is None:
-        print(f"At code {PRETRIM_CODE:03b} SAE fires before RBL reaches the trip")
+    # The held code and the pre-trim code are read in one run at the row's temperature, so
+    # both margins use one trip and the whole circuit is solved in DC once.
+    if args.temp == TRIM_TEMP:
+        print("No margin is taken at the trim temperature itself")
     else:
-        print(f"sense_margin_pretrim_ns = {pretrim['margin_ns']:.4f}")
+        codes = [kept, PRETRIM_CODE] if kept not in (None, PRETRIM_CODE) else [PRETRIM_CODE]
+        taken = read_codes(codes, args.temp, trip=True)
+        pretrim = taken[PRETRIM_CODE]
+        if pretrim["margin_ns"] is None:
+            print(f"At code {PRETRIM_CODE:03b} SAE fires before RBL reaches the trip")
+        else:
+            print(f"sense_margin_pretrim_ns = {pretrim['margin_ns']:.4f}")
     if first is None or kept is None:
         print(f"trim_pass = 0")
         print("The part fails trim: " + ("no code reads correctly" if first is None else "no guard step is left above the first correct code"))
         return 0
-    held = results[kept] if args.temp == TRIM_TEMP else read(kept, args.temp)
+    held = results[kept] if args.temp == TRIM_TEMP else taken[kept]
     print(f"trim_pass = 1")
     print(f"first_code = {first}")
     print(f"kept_code = {kept}")
     print(f"step_ns = {results[kept]['sae_ns'] - results[first]['sae_ns']:.4f}")
     print(f"held_code_correct = {int(held['correct'])}")
+    print(f"preb_lead_ns = {held['preb_lead_ns']:.4f}")
     if held["correct"]:
         print(f"read_access_ns = {held['access_ns']:.4f}")
-    if held["correct"] and held["margin_ns"] is not None:
-        print(f"sense_margin_ns = {held['margin_ns']:.4f}")
-    elif held["correct"]:
-        print(f"At the kept code {kept:03b} SAE fires before RBL reaches the trip")
-    else:
-        print(f"The kept code {kept:03b} reads wrongly at {args.temp:g} C")
+    if args.temp != TRIM_TEMP:
+        if not held["correct"]:
+            print(f"The kept code {kept:03b} reads wrongly at {args.temp:g} C")
+        elif held["margin_ns"] is None:
+            print(f"At the kept code {kept:03b} SAE fires before RBL reaches the trip")
+        else:
+            print(f"sense_margin_ns = {held['margin_ns']:.4f}")
     return 0
 
 

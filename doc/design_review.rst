@@ -8,7 +8,9 @@ dabram design review of the plan
 The plan of the macro was reviewed twice against the specification before
 design work, by reading and arithmetic only. The first review found the eight
 cases R1 to R8. A second review added the cases S1 to S5, which were then
-simulated on the first transistor-level cut where a circuit existed. Each case
+simulated on the first transistor-level cut where a circuit existed. The first
+cut itself was then reviewed with the revised plan, which added the cases L1
+to L8. Each case
 below gives the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. Runs named here are recorded in section 3.
 
@@ -123,6 +125,80 @@ The table below lists every case of both reviews.
        own search keeps.
      - Not built yet: the model bench, listed pending with this rule.
 
+   * - L1
+     - The whole macro did not finish its pattern at ss: ngspice stopped at
+       645 ns in a read, and another deck at 8.2 ns during the start.
+     - serious
+     - Two causes, both in the numerics: floating read stacks of unselected
+       cells driven below ground by RWL, and the control's flops balanced at
+       mid-rail after the start from ``uic``. The macro benches set
+       ``rshunt=1e12`` (not standby) and start every flop and output latch
+       from ``.ic``.
+     - ``function`` at every corner (rows function and function_tt).
+   * - L2
+     - The function bench reused one measure for 128 bits and read_energy two
+       for 16 outputs, each listed in may_fail.
+     - serious
+     - Every measure has its own name, no bench lists one in may_fail, and
+       read_energy prints its figure only when all 16 outputs fell.
+     - ``function`` at every corner; ``read_energy`` at tt.
+   * - L3
+     - The trim step was 1.94 ns at ff, 0.8 V, 0 C, under its floor.
+     - serious
+     - Wider long starving devices, one trip inverter a step and a one-hot
+       tap select (doc/notes/sedelay-design.md). The floor of 2.6 ns holds
+       the 2 ns margin, the latch lead and the drift from the 27 C trim.
+     - ``sedelay`` at every corner, 0.8 V, 0 C and 70 C (own row
+       sedelay_step_floor).
+   * - L4
+     - PREB rose after the far RWL at ss, so precharge and read stack
+       conducted together at the start of every read.
+     - minor
+     - PREB rises on the read flag, a settle delay and an AND ahead of RWLEN,
+       and still falls only once SAE and the replica RWL are low.
+     - ``trim`` prints the PREB lead at every corner (own row preb_lead);
+       ``read_energy`` at tt before and after, section 3.
+   * - L5
+     - The read column had no mismatch run, and the trim took its trip from
+       another sense instance, another draw.
+     - serious
+     - A column bench under 30 fixed-seed samples at the fastest 0.8 V point
+       takes the trip from the deciding latch by a DC sweep in the same run,
+       and so does the trim search under mismatch. At nominal, where every
+       sense instance is the same device, the trim search takes it from a
+       one-instance deck, because the whole trim circuit's DC operating
+       point was lost at sf, 0 C.
+     - ``column`` at ff, 0.8 V, 0 C (own row column_spread); the recorded
+       trim mismatch run at ff (doc/trim-mismatch.rst), 27 of 30 samples,
+       pending.
+   * - L6
+     - Mirrored half rails become wide lines in the core, so a leaf clean
+       alone fails wide-line spacing once placed.
+     - serious
+     - Lines beside shared edges are spaced by the wide-line rule; DRC and
+       LVS run on a mirrored 2 x 2 tile and on the cell, sense and driver
+       stack as well as the core, and the project's own script measures the
+       wide-line spacing, which the kit's deck misses where both lines are
+       wide (doc/notes/kit-drc-gaps.md).
+     - dabram_core configuration (core, tile, stack); own row kit_rules.
+   * - L7
+     - Wire loads lost, doubled or frozen once the leaves are drawn.
+     - serious
+     - The leaves lost their estimates; the sense and driver benches list
+       the bitcell's layout; only 2 fF stubs of SAE and PREB stay outside the
+       core; the write bitlines' wire over the sense column is added where no
+       leaf holds it. Extracted capacitors do not follow the capacitance
+       corner.
+     - doc/notes/extracted-wire-loads.md; pending row
+       extracted_cap_corner.
+   * - L8
+     - The CPU budget was already spent.
+     - serious
+     - The write bench ties RBL to VDD in place of 16 sense columns; the
+       whole-macro runs finish without retries. ``make check`` prints its CPU
+       time.
+     - The CPU and wall time of ``make check`` in the README.
+
 3 Recorded runs
 ===============
 
@@ -163,3 +239,34 @@ The runs below were made on the schematic netlists.
        decoder 3.42, array 3.38, delay line 1.12, columns 3.65 nA. Control
        is just under its 8 nA line with the write delay chain on the main
        supply.
+   * - L1
+     - ``signoff sim signoff/dabram.toml function`` (five corners, trapezoidal
+       method) and the clean-clone sign-off run of commit 4458bd5
+     - 128 of 128 bits at every corner with the drawn leaves extracted. The
+       causes and the runs that found them are in doc/notes/function-at-ss.md.
+   * - L2
+     - Clean-clone sign-off run of commit 4458bd5
+     - No bench lists a may_fail; read_energy 0.966 pJ with all 16 outputs
+       fallen.
+   * - L3
+     - ``signoff sim signoff/dabram.toml sedelay``
+     - Shortest step 2.93 ns at ff, 0.8 V, 0 C; longest 5.30 ns at ss, 70 C.
+   * - L4
+     - ``scripts/spicerun bench/read_energy.sp --corner tt`` with PREB from
+       RWLEN and from the read flag; trim at every corner
+     - 0.5926 pJ before and 0.5931 pJ after on the schematic; PREB leads RWL15
+       by 0.75 ns to 1.70 ns at 0.8 V over the corners.
+   * - L5
+     - Clean-clone sign-off run of commit 4458bd5 (column, 30 samples at ff,
+       0.8 V, 0 C)
+     - Sigma of RWL to the earliest deciding SAE 0.117 ns against the 0.49 ns
+       bound.
+   * - L6, L7
+     - Clean-clone sign-off run of commit 4458bd5 (dabram_core, dabram_sense,
+       dabram_wdrv, dabram_bitcell and the rule rows)
+     - Zero DRC errors and an LVS match on every drawn cell, tile and stack;
+       LU.b 4.56 um; no wide-line violation; wire against estimates in
+       doc/notes/extracted-wire-loads.md.
+   * - L8
+     - Clean-clone ``make check`` of commit 4458bd5
+     - 195 CPU-minutes and 49 minutes of wall time on 8 cores.

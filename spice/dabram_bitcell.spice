@@ -26,14 +26,4 @@ XRF F   RWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.027p as=0.051p pd=0.3
 * keeper holds X at VDD while Q = 1, so an unselected cell leaks through two off devices
 XRK X   QB  VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.026p pd=0.98u ps=0.49u
 
-* wire loads, one cell's share of each line
-XC_RBL  RBL  VSS cparasitic c=0.20f
-XC_WBL  WBL  VSS cparasitic c=0.20f
-XC_WBLB WBLB VSS cparasitic c=0.20f
-XC_RWL  RWL  VSS cparasitic c=0.30f
-XC_WWL  WWL  VSS cparasitic c=0.30f
-XC_VVDD VVDD VSS cparasitic c=0.30f
-XC_Q    Q    VSS cparasitic c=0.10f
-XC_QB   QB   VSS cparasitic c=0.10f
-
 .ends dabram_bitcell

@@ -60,8 +60,11 @@ XRWL   RWLEN         read_flag     read_settled  VDD           VSS           sg1
 * ----------------------------------------------------------------------------
 * precharge off while any read is in flight
 * ----------------------------------------------------------------------------
+* PREB rises on read_flag, a settle delay and an AND ahead of RWLEN, so the
+* precharge is off before any read wordline rises. RWLEN high implies
+* read_flag high, and SAE covers the gap when read_flag clears first.
 * double drive for 40 fF of precharge gates
-XPRE   PREB          RWLEN         SAE           RWLR          VDD           VSS           sg13g2_or3_2
+XPRE   PREB          read_flag     SAE           RWLR          VDD           VSS           sg13g2_or3_2
 
 * ----------------------------------------------------------------------------
 * write one-shot and its delay chain

@@ -80,13 +80,4 @@ XHN2  QL    SAEB  HN  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p  as=0.0135
 XQP   Q     QLB   VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1
 XQN   Q     QLB   VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 
-* ----------------------------------------------------------------------------
-* wire loads
-* ----------------------------------------------------------------------------
-XC_S     S     VSS cparasitic c=0.30f
-XC_SAEB  SAEB  VSS cparasitic c=0.30f
-XC_SAED  SAED  VSS cparasitic c=0.50f
-XC_SAEDB SAEDB VSS cparasitic c=0.30f
-XC_QL    QL    VSS cparasitic c=0.20f
-
 .ends dabram_sense

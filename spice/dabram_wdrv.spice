@@ -15,5 +15,4 @@ XBN  WBL  DB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XBBP WBLB D  VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1
 XBBN WBLB D  VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 
-XC_DB DB VSS cparasitic c=0.3f
 .ends dabram_wdrv

@@ -2,7 +2,7 @@
 # ============================================================================
 # gen_top.py  types out the top-level netlist of the macro
 # ============================================================================
-"""Write spice/dabram.spice: the blocks of the macro joined, with per-block supplies in dabram_core."""
+"""Write spice/dabram.spice: the blocks of the macro joined, with per-block supplies in dabram_blocks."""
 
 import sys
 from pathlib import Path
@@ -42,7 +42,7 @@ def netlist():
         "* ----------------------------------------------------------------------------",
         "* core with one supply a block, for split current measurement",
         "* ----------------------------------------------------------------------------",
-        ".subckt dabram_core",
+        ".subckt dabram_blocks",
         *wrap(pins + " VDD_CTRL VDD_DEC VDD_ARRAY VDD_DLY VDD_COL VSS"),
         "",
         "* control",
@@ -70,16 +70,23 @@ def netlist():
         lines.append(f"XWDRV{bit} DQ{bit} WBL{bit} WBLB{bit} VDD_COL VSS dabram_wdrv")
     lines += [
         "",
+        "* write bitlines across the sense column, drawn in the core and in no leaf",
+        *[f"XC_WBL{bit} WBL{bit} VSS cparasitic c=1.5f" for bit in range(BITS)],
+        *[f"XC_WBLB{bit} WBLB{bit} VSS cparasitic c=3.5f" for bit in range(BITS)],
+    ]
+    lines += [
+        "",
         "* pin wires to the control and the delay line",
         *[f"XC_{pin} {pin} VSS cparasitic c=3f" for pin in ["CLK", "REN", "WEN", "TRIM0", "TRIM1", "TRIM2",
                                                               *[f"A{index}" for index in range(4)], *[f"D{bit}" for bit in range(BITS)]]],
         "",
-        "* wires across the 16 columns (about 70 um) and from the control",
-        "XC_SAE  SAE  VSS cparasitic c=12f",
-        "XC_PREB PREB VSS cparasitic c=12f",
+        "* SAE and PREB cross the 16 columns inside the drawn sense leaves, so only",
+        "* the stubs from the delay line and the control to the core's edge are here",
+        "XC_SAE  SAE  VSS cparasitic c=2f",
+        "XC_PREB PREB VSS cparasitic c=2f",
         *[f"XC_AQ{index} AQ{index} VSS cparasitic c=3f" for index in range(4)],
         *[f"XC_DQ{bit} DQ{bit} VSS cparasitic c=4f" for bit in range(BITS)],
-        ".ends dabram_core",
+        ".ends dabram_blocks",
         "",
         "* ----------------------------------------------------------------------------",
         "* macro, one supply",
@@ -87,7 +94,7 @@ def netlist():
         ".subckt dabram",
         *wrap(pins + " VDD VSS"),
         "XCORE",
-        *wrap(pins + " VDD VDD VDD VDD VDD VSS dabram_core"),
+        *wrap(pins + " VDD VDD VDD VDD VDD VSS dabram_blocks"),
         ".ends dabram",
         "",
     ]

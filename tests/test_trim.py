@@ -12,7 +12,7 @@ import trim  # noqa: E402
 
 def values(**changes):
     base = {"t_clk": 60e-9, "t_sae": 65e-9, "t_trip": 63e-9, "t_q_zero": 67e-9, "t_q_one": 66e-9,
-            "q_zero": 0.01, "q_one": 0.79, "half": 0.4}
+            "t_preb": 61e-9, "t_rwl": 61.5e-9, "q_zero": 0.01, "q_one": 0.79, "half": 0.4}
     return base | changes
 
 
@@ -25,6 +25,11 @@ def test_known_read():
     assert result["sae_ns"] == pytest.approx(5.0)
     assert result["margin_ns"] == pytest.approx(2.0)
     assert result["access_ns"] == pytest.approx(7.0)
+
+
+@pytest.mark.parametrize("preb, rwl, lead", [(61e-9, 61.5e-9, 0.5), (62e-9, 61.5e-9, -0.5)])
+def test_precharge_lead_sign(preb, rwl, lead):
+    assert trim.read_result(values(t_preb=preb, t_rwl=rwl))["preb_lead_ns"] == pytest.approx(lead)
 
 
 def test_sae_before_trip_gives_negative_margin():
@@ -54,12 +59,41 @@ def test_no_trip_crossing_leaves_no_margin():
     assert trim.read_result(given)["margin_ns"] is None
 
 
-@pytest.mark.parametrize("name", ["t_clk", "t_sae", "q_zero", "half"])
+@pytest.mark.parametrize("name", ["t_clk", "t_sae", "t_preb", "t_rwl", "q_zero", "half"])
 def test_missing_value_fails(name):
     given = values()
     del given[name]
     with pytest.raises(trim.TrimError):
         trim.read_result(given)
+
+
+def test_tagged_values_belong_to_their_code():
+    given = {"t_sae_001": 5e-9, "t_sae_011": 9e-9, "half_001": 0.4, "trip_v": 0.42, "t_sae": 1e-9}
+    assert trim.tagged(given, "_001") == {"t_sae": 5e-9, "half": 0.4, "trip_v": 0.42}
+    assert trim.tagged(given, "_011") == {"t_sae": 9e-9, "trip_v": 0.42}
+
+
+def test_deck_reads_each_code_in_one_run():
+    text = trim.deck("header.spice", "cells.spice", [1, 3], 0, trip=True)
+    assert text.index("dc VPROBE") < text.index("tran ")
+    assert ".param trim0=1" in text and ".param trim1=0" in text
+    assert "alterparam trim1 = 1" in text and text.count("tran 0.05n") == 2
+    assert "t_trip_001" in text and "t_trip_011" in text
+
+
+def test_deck_with_a_given_trip_has_no_sweep():
+    text = trim.deck("header.spice", "cells.spice", [1, 3], 0, trip=True, trip_v=0.4178)
+    assert "dc VPROBE" not in text and "set tripv = 0.4178" in text and "t_trip_011" in text
+
+
+def test_trip_deck_sweeps_one_latch():
+    text = trim.trip_deck("header.spice", "cells.spice", 0)
+    assert text.count("dabram_sense") == 1 and "meas dc trip_v" in text
+
+
+def test_deck_without_trip_has_no_sweep():
+    text = trim.deck("header.spice", "cells.spice", [0], 27)
+    assert "dc VPROBE" not in text and "t_trip" not in text
 
 
 def test_log_values_and_garbled_value():

@@ -8,6 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 BENCH   ?= function
+JOBS    ?= 3
 
 GENERATED := spice/dabram_array.spice spice/dabram.spice \
              bench/function.sp bench/standby.sp bench/read_energy.sp bench/write.sp
@@ -75,6 +76,6 @@ crossings: all
 	$(PYTHON) scripts/crossings.py --jobs 4
 
 trim-mismatch: all
-	signoff sim records/trim_mismatch.toml trim --corner ff --at vdd=0.8 --at temp=0 -j 3 \
+	signoff sim records/trim_mismatch.toml trim --corner ff --at vdd=0.8 --at temp=0 -j $(JOBS) \
 	  --out build/trim-mismatch | tee build/trim-mismatch.log
 	$(PYTHON) scripts/trim_record.py build/trim-mismatch/spec/trim

@@ -35,6 +35,10 @@ ZERO_COLUMN, ONE_COLUMN = 15, 14
 # run again at the next tolerance, and the figures come from the first run that completes.
 # rshunt gives the floating read stacks of unselected cells a DC path, as in the macro benches.
 TOLERANCES = ["reltol=5e-4 rshunt=1e12", "reltol=5e-4 abstol=1e-10 rshunt=1e12", "reltol=1e-4 abstol=1e-10 rshunt=1e12"]
+# The whole trim circuit lost its DC operating point on 3 of 30 mismatch samples at ff, 0 C
+# with rshunt at 1e12; at 1e9 it converged, and the trip of a sample that converged both ways
+# moved by 0.06 mV.
+SWEEP_TOLERANCES = ["reltol=5e-4 rshunt=1e9", "reltol=5e-4 rshunt=1e8"]
 
 
 # the runs can't give a figure: a crash, a missing or garbled value
@@ -143,11 +147,13 @@ def trip_deck(header, netlist, temp):
     ])
 
 
-def deck(header, netlist, codes, temp, tolerance=TOLERANCES[0], trip=False, trip_v=None):
+def deck(header, netlist, codes, temp, tolerance=TOLERANCES[0], trip=False, trip_v=None, sweep=False):
     """The read deck: CLK reads row 14, then row 15; columns 14 and 15 are whole, row 15 is whole.
     Each code is read in turn in one run, its measures tagged with the code. With trip, the
-    margin is taken at trip_v, or, where none is given, at the trip that a DC sweep of the
-    deciding latch finds first in the same run."""
+    margin is taken at trip_v. With sweep, the same circuit only sweeps the deciding latch's
+    RBL in DC and prints its trip."""
+    if trip and trip_v is None:
+        raise TrimError("a read with a margin needs the trip")
     edges = [FIRST_EDGE_NS, FIRST_EDGE_NS + PERIOD_NS]
     end = edges[-1] + PERIOD_NS
     lines = [
@@ -200,21 +206,30 @@ def deck(header, netlist, codes, temp, tolerance=TOLERANCES[0], trip=False, trip
         lines.append(f".ic v(xr{row}c{column}.q)={{{one}*vdd}} v(xr{row}c{column}.qb)={{{1 - one}*vdd}}")
     lines += latch_states("xctrl", "xsense")
 
-    # Where no trip is given, a fixture switch forces the deciding column's RBL in a DC sweep,
-    # with SAE low, so the trip comes from that latch in this run: under mismatch another
-    # instance would be another draw. It opens 0.1 ns into the transient at 1e15 ohm and adds
-    # no load. The sweep starts from the precharged side, where the whole circuit's operating
-    # point converged more often, and takes one operating point only; its 10 mV steps put the
-    # crossing within 0.2 mV of a 3 mV sweep.
-    sweep = trip and trip_v is None
+    # The sweep deck is this netlist, instance for instance and in the same order, so under a
+    # fixed seed its latch is the same draw as in the reads. A fixture switch forces the
+    # deciding column's RBL with SAE low and adds no load to the reads, which have no switch.
+    # The sweep starts from the precharged side and takes one operating point; its 10 mV steps
+    # put the crossing within 0.2 mV of a 3 mV sweep.
     if sweep:
         lines += [
             ".csparam vddc={vdd}",
             "VPROBE probe_src 0 {vdd}",
-            "VPROBEC probe_on 0 pwl(0 1 0.1n 1 0.2n 0)",
             f"SPROBE rbl{ZERO_COLUMN} probe_src probe_on 0 probe_switch",
+            "VPROBEC probe_on 0 1",
             ".model probe_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15",
+            f".option method=gear {tolerance}",
+            ".control",
+            "let vdd = vddc",
+            "let sweep_high = 0.75 * vdd",
+            "let sweep_low = 0.3 * vdd",
+            "dc VPROBE $&sweep_high $&sweep_low -10m",
+            f"meas dc trip_v find v(xsense{ZERO_COLUMN}.s) when v(xsense{ZERO_COLUMN}.sb)=v(xsense{ZERO_COLUMN}.s)",
+            ".endc",
+            ".end",
+            "",
         ]
+        return "\n".join(lines)
 
     second = edges[1]
     lines += [
@@ -223,17 +238,7 @@ def deck(header, netlist, codes, temp, tolerance=TOLERANCES[0], trip=False, trip
         f".save v(xsense{ZERO_COLUMN}.s) v(xsense{ZERO_COLUMN}.sb)",
         ".control",
     ]
-    if sweep:
-        latch = f"xsense{ZERO_COLUMN}"
-        lines += [
-            "let vdd = vddc",
-            "let sweep_high = 0.75 * vdd",
-            "let sweep_low = 0.3 * vdd",
-            "dc VPROBE $&sweep_high $&sweep_low -10m",
-            f"meas dc trip_v find v({latch}.s) when v({latch}.sb)=v({latch}.s)",
-            "set tripv = $&trip_v",
-        ]
-    elif trip:
+    if trip:
         lines.append(f"set tripv = {trip_v:.6g}")
     for index, code in enumerate(codes):
         mark = tag(code)
@@ -294,22 +299,33 @@ def main():
     folder = Path(args.dir).resolve()
     header, netlist = Path(args.header).resolve(), Path(args.netlist).resolve()
 
-    # Under mismatch the trip must come from the deciding latch in its own run, because another
-    # instance is another draw. At nominal a one-instance DC deck gives the same trip and always
+    # Under mismatch the trip must come from the deciding latch itself, because another instance
+    # is another draw, so the whole read circuit is swept in DC in a run of its own, with the same
+    # netlist and seed. At nominal a one-instance DC deck gives the same trip and always
     # converges, where the whole trim circuit's operating point was lost at sf, 0 C.
     mismatch = "_mismatch" in header.read_text()
     trips = {}
 
-    def nominal_trip(temp):
+    def sample_trip(temp):
+        for attempt, tolerance in enumerate(SWEEP_TOLERANCES):
+            try:
+                return simulate(folder, f"trip_{temp:g}C" + f"_retry{attempt}" * bool(attempt),
+                                deck(header, netlist, [PRETRIM_CODE], temp, tolerance, sweep=True))
+            except SimulationStopped as error:
+                if attempt == len(SWEEP_TOLERANCES) - 1:
+                    raise
+                print(f"{error}; running again with {SWEEP_TOLERANCES[attempt + 1]}")
+
+    def trip_at(temp):
         if temp not in trips:
-            found = simulate(folder, f"trip_{temp:g}C", trip_deck(header, netlist, temp))
+            found = sample_trip(temp) if mismatch else simulate(folder, f"trip_{temp:g}C", trip_deck(header, netlist, temp))
             if "trip_v" not in found:
                 raise TrimError(f"the sense latch shows no trip at {temp:g} C")
             trips[temp] = found["trip_v"]
         return trips[temp]
 
     def read_codes(codes, temp=TRIM_TEMP, trip=False):
-        trip_v = nominal_trip(temp) if trip and not mismatch else None
+        trip_v = trip_at(temp) if trip else None
         for attempt, tolerance in enumerate(TOLERANCES):
             name = "read_" + "_".join(f"{code:03b}" for code in codes) + f"_{temp:g}C" + "_trip" * trip
             name += f"_retry{attempt}" * bool(attempt)

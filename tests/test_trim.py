@@ -74,16 +74,25 @@ def test_tagged_values_belong_to_their_code():
 
 
 def test_deck_reads_each_code_in_one_run():
-    text = trim.deck("header.spice", "cells.spice", [1, 3], 0, trip=True)
-    assert text.index("dc VPROBE") < text.index("tran ")
+    text = trim.deck("header.spice", "cells.spice", [1, 3], 0, trip=True, trip_v=0.4178)
     assert ".param trim0=1" in text and ".param trim1=0" in text
     assert "alterparam trim1 = 1" in text and text.count("tran 0.05n") == 2
     assert "t_trip_001" in text and "t_trip_011" in text
+    assert "dc VPROBE" not in text and "SPROBE" not in text and "set tripv = 0.4178" in text
 
 
-def test_deck_with_a_given_trip_has_no_sweep():
-    text = trim.deck("header.spice", "cells.spice", [1, 3], 0, trip=True, trip_v=0.4178)
-    assert "dc VPROBE" not in text and "set tripv = 0.4178" in text and "t_trip_011" in text
+def test_margin_without_a_trip_fails():
+    with pytest.raises(trim.TrimError):
+        trim.deck("header.spice", "cells.spice", [1, 3], 0, trip=True)
+
+
+def test_sweep_deck_holds_the_read_circuit_in_order():
+    instances = lambda text: [line for line in text.split("\n") if line[:1] in "XC" or line.startswith(".ic")]
+    read = trim.deck("header.spice", "cells.spice", [3], 0, trip=True, trip_v=0.4)
+    sweep = trim.deck("header.spice", "cells.spice", [3], 0, trim.SWEEP_TOLERANCES[0], sweep=True)
+    assert instances(sweep) == instances(read) and len(instances(read)) > 200
+    assert "dc VPROBE" in sweep and "tran " not in sweep and "rshunt=1e9" in sweep
+    assert "meas dc trip_v find v(xsense15.s) when v(xsense15.sb)=v(xsense15.s)" in sweep
 
 
 def test_trip_deck_sweeps_one_latch():

@@ -66,8 +66,8 @@ The table below lists every case of both reviews.
      - serious
      - Step floor 2.6 ns at the fastest 0.8 V point; read rows at 0 C and
        70 C at every corner.
-     - ``trim`` at both temperatures; the mismatch trim run at ff is still to
-       be recorded (pending).
+     - ``trim`` at both temperatures; the mismatch trim run at ff
+       (``make trim-mismatch``).
    * - R6
      - The self-test wrapper had no reset and Q was unknown after reset.
      - serious
@@ -163,14 +163,15 @@ The table below lists every case of both reviews.
        another sense instance, another draw.
      - serious
      - A column bench under 30 fixed-seed samples at the fastest 0.8 V point
-       takes the trip from the deciding latch by a DC sweep in the same run,
-       and so does the trim search under mismatch. At nominal, where every
+       takes the trip from the deciding latch by a DC sweep in the same run.
+       The trim search under mismatch sweeps the same latch in a run of its
+       own with the same netlist and seed, so the same draw. At nominal, where every
        sense instance is the same device, the trim search takes it from a
        one-instance deck, because the whole trim circuit's DC operating
        point was lost at sf, 0 C.
      - ``column`` at ff, 0.8 V, 0 C (own row column_spread); the recorded
-       trim mismatch run at ff (doc/trim-mismatch.rst), 27 of 30 samples,
-       pending.
+       trim mismatch run at ff (``make trim-mismatch``), 30 of 30 samples,
+       kept margin 3.645 ns at worst.
    * - L6
      - Mirrored half rails become wide lines in the core, so a leaf clean
        alone fails wide-line spacing once placed.
@@ -261,6 +262,11 @@ The runs below were made on the schematic netlists.
        0.8 V, 0 C)
      - Sigma of RWL to the earliest deciding SAE 0.117 ns against the 0.49 ns
        bound.
+   * - L5
+     - ``make trim-mismatch`` on commit 24311f7 (trim search at ff, 0.8 V,
+       0 C, 30 samples)
+     - Every sample kept code 001; kept margin 3.645 ns to 4.404 ns, sigma
+       0.162 ns, against 2 ns.
    * - L6, L7
      - Clean-clone sign-off run of commit 4458bd5 (dabram_core, dabram_sense,
        dabram_wdrv, dabram_bitcell and the rule rows)

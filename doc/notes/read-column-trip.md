@@ -20,3 +20,11 @@ The drawn column decides later than the trip: the latch needs SAE 1.18 ns after 
 tt and 0.12 ns at ff (column bench, extracted leaves), against +0.07 ns at tt on the schematic. S carries 3.2 fF of
 drawn wire behind a 0.3 um pass gate that is barely on near mid-rail. The delay line's base was lengthened to put
 code 000 past that decision point at every corner, so the kept code is 001 again.
+
+Under mismatch the in-run sweep of the whole trim circuit still lost its operating point on 3 of 30 samples at ff,
+0.8 V, 0 C, where gmin and source stepping both failed and ngspice fell back to a transient operating point that ran
+for minutes. A forced ramp of 18 mV/ns before the first clock edge, tried in its place, put the crossing 25 mV low,
+and ramps down and up averaged to within 1.3 mV. The search now sweeps in a run of its own, whose netlist is the
+read circuit line for line and in the same order under the same seed, so its latch is the same draw: on sample 1
+that run gave the in-run trip exactly (0.3940 V). That run uses rshunt at 1e9 ohm, which converged on the failing
+samples and moved the trip of sample 1 by 0.06 mV, with 1e8 ohm as a retry. All 30 samples now finish.

@@ -13,7 +13,7 @@ JOBS    ?= 3
 GENERATED := spice/dabram_array.spice spice/dabram.spice \
              bench/function.sp bench/standby.sp bench/read_energy.sp bench/write.sp
 
-.PHONY: all run sim blocks check test signoff clean crossings trim-mismatch
+.PHONY: all run sim blocks check test signoff clean crossings trim-mismatch trim-hold pin-timing plots
 
 all: $(VENV)/.done $(GENERATED) layout
 
@@ -79,3 +79,20 @@ trim-mismatch: all
 	signoff sim records/trim_mismatch.toml trim --corner ff --at vdd=0.8 --at temp=0 -j $(JOBS) \
 	  --out build/trim-mismatch | tee build/trim-mismatch.log
 	$(PYTHON) scripts/trim_record.py build/trim-mismatch/spec/trim
+
+trim-hold: all
+	signoff sim records/trim_hold.toml trim --corner tt,ss,ff,sf,fs --at vdd=0.8,1.32 --at temp=0,70 \
+	  --at trim_vdd=0.8 -j $(JOBS) --out build/trim-hold | tee build/trim-hold.log
+	$(PYTHON) scripts/trim_hold_record.py build/trim-hold/spec
+
+pin-timing: all
+	signoff sim records/pin_timing.toml pins -j $(JOBS) --out build/pin-timing | tee build/pin-timing.log
+	$(PYTHON) scripts/pin_timing_record.py build/pin-timing/spec
+
+# ---------------------------------------------------------------- datasheet plots
+plots: all $(VENV)/.plots
+	$(PYTHON) scripts/plots.py
+
+$(VENV)/.plots: $(VENV)/.done
+	$(PYTHON) -m pip install --quiet matplotlib
+	touch $@

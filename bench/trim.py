@@ -120,6 +120,23 @@ def missing_cells(row):
     return [f"CRWL{row} rwl{row} 0 33f", f"CWWL{row} wwl{row} 0 41f", f"CVV{row} vvdd{row} 0 16f"]
 
 
+def read_path():
+    """Control, decoder, delay line and the 16 sense and write columns, each output loaded with 10 fF."""
+    bus = lambda name, count: " ".join(f"{name}{index}" for index in range(count))
+    lines = [
+        f"XCTRL clk {bus('a', 4)} {bus('d', BITS)} ren wen sae rwlr {bus('aq', 4)} {bus('dq', BITS)} rwlen wwlen float preb vdd vss dabram_ctrl",
+        f"XDEC {bus('aq', 4)} rwlen wwlen float {bus('rwl', 16)} {bus('wwl', 16)} {bus('vvdd', 16)} rwlr vdd vdd vss dabram_rowdec",
+        "XDLY rwlen trim0 trim1 trim2 sae vdd vss dabram_sedelay",
+        "* stubs to the core's edge; the lines across the columns are in the drawn sense leaves",
+        "CSAE sae 0 2f",
+        "CPREB preb 0 2f",
+    ]
+    for bit in range(BITS):
+        lines += [f"XSENSE{bit} rbl{bit} preb sae q{bit} vdd vss dabram_sense", f"CQ{bit} q{bit} 0 10f",
+                  f"XWDRV{bit} dq{bit} wbl{bit} wblb{bit} vdd vss dabram_wdrv"]
+    return lines
+
+
 def tag(code):
     return f"_{code:03b}"
 
@@ -147,11 +164,11 @@ def trip_deck(header, netlist, temp):
     ])
 
 
-def deck(header, netlist, codes, temp, tolerance=TOLERANCES[0], trip=False, trip_v=None, sweep=False):
+def deck(header, netlist, codes, temp, tolerance=TOLERANCES[0], trip=False, trip_v=None, sweep=False, supply=None):
     """The read deck: CLK reads row 14, then row 15; columns 14 and 15 are whole, row 15 is whole.
     Each code is read in turn in one run, its measures tagged with the code. With trip, the
     margin is taken at trip_v. With sweep, the same circuit only sweeps the deciding latch's
-    RBL in DC and prints its trip."""
+    RBL in DC and prints its trip. A supply other than the run's is set before the first read."""
     if trip and trip_v is None:
         raise TrimError("a read with a margin needs the trip")
     edges = [FIRST_EDGE_NS, FIRST_EDGE_NS + PERIOD_NS]
@@ -176,18 +193,7 @@ def deck(header, netlist, codes, temp, tolerance=TOLERANCES[0], trip=False, trip
     for bit in range(3):
         lines += [f".param trim{bit}={(codes[0] >> bit) & 1}", *_level(f"TRIM{bit}", f"trim{bit}", f"{{trim{bit}*vdd}}")]
 
-    bus = lambda name, count: " ".join(f"{name}{index}" for index in range(count))
-    lines += [
-        f"XCTRL clk {bus('a', 4)} {bus('d', BITS)} ren wen sae rwlr {bus('aq', 4)} {bus('dq', BITS)} rwlen wwlen float preb vdd vss dabram_ctrl",
-        f"XDEC {bus('aq', 4)} rwlen wwlen float {bus('rwl', 16)} {bus('wwl', 16)} {bus('vvdd', 16)} rwlr vdd vdd vss dabram_rowdec",
-        "XDLY rwlen trim0 trim1 trim2 sae vdd vss dabram_sedelay",
-        "* stubs to the core's edge; the lines across the columns are in the drawn sense leaves",
-        "CSAE sae 0 2f",
-        "CPREB preb 0 2f",
-    ]
-    for bit in range(BITS):
-        lines += [f"XSENSE{bit} rbl{bit} preb sae q{bit} vdd vss dabram_sense", f"CQ{bit} q{bit} 0 10f",
-                  f"XWDRV{bit} dq{bit} wbl{bit} wblb{bit} vdd vss dabram_wdrv"]
+    lines += read_path()
 
     states = {}
     for row in range(16):
@@ -240,6 +246,8 @@ def deck(header, netlist, codes, temp, tolerance=TOLERANCES[0], trip=False, trip
     ]
     if trip:
         lines.append(f"set tripv = {trip_v:.6g}")
+    if supply is not None:
+        lines += [f"alterparam vdd = {supply:g}", "reset"]
     for index, code in enumerate(codes):
         mark = tag(code)
         if index:
@@ -293,6 +301,8 @@ def main():
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
+    # production trims at 0.8 V; without this the search runs at the run's own supply
+    parser.add_argument("--trim-vdd", type=float, default=os.environ.get("SIGNOFF_TRIM_VDD"))
     args = parser.parse_args()
     if not (args.header and args.netlist and args.dir) or math.isnan(args.temp):
         raise TrimError("needs a header, a netlist, a folder and a temperature")
@@ -324,13 +334,13 @@ def main():
             trips[temp] = found["trip_v"]
         return trips[temp]
 
-    def read_codes(codes, temp=TRIM_TEMP, trip=False):
+    def read_codes(codes, temp=TRIM_TEMP, trip=False, supply=None):
         trip_v = trip_at(temp) if trip else None
         for attempt, tolerance in enumerate(TOLERANCES):
             name = "read_" + "_".join(f"{code:03b}" for code in codes) + f"_{temp:g}C" + "_trip" * trip
             name += f"_retry{attempt}" * bool(attempt)
             try:
-                values = simulate(folder, name, deck(header, netlist, codes, temp, tolerance, trip, trip_v))
+                values = simulate(folder, name, deck(header, netlist, codes, temp, tolerance, trip, trip_v, supply=supply))
             except SimulationStopped as error:
                 if attempt == len(TOLERANCES) - 1:
                     raise
@@ -354,13 +364,16 @@ def main():
         return result
 
     def read(code):
-        return read_codes([code])[code]
+        return read_codes([code], supply=args.trim_vdd)[code]
+
+    # The held code is read apart from the search wherever the search ran at other conditions.
+    apart = args.temp != TRIM_TEMP or args.trim_vdd is not None
 
     # Only the reads whose margin is a figure take the trip: the search needs none.
     first, kept, results = search(read)
     # The held code and the pre-trim code are read in one run at the row's temperature, so
     # both margins use one trip and the whole circuit is solved in DC once.
-    if args.temp == TRIM_TEMP:
+    if not apart:
         print("No margin is taken at the trim temperature itself")
     else:
         codes = [kept, PRETRIM_CODE] if kept not in (None, PRETRIM_CODE) else [PRETRIM_CODE]
@@ -374,7 +387,7 @@ def main():
         print(f"trim_pass = 0")
         print("The part fails trim: " + ("no code reads correctly" if first is None else "no guard step is left above the first correct code"))
         return 0
-    held = results[kept] if args.temp == TRIM_TEMP else taken[kept]
+    held = taken[kept] if apart else results[kept]
     print(f"trim_pass = 1")
     print(f"first_code = {first}")
     print(f"kept_code = {kept}")
@@ -383,7 +396,7 @@ def main():
     print(f"preb_lead_ns = {held['preb_lead_ns']:.4f}")
     if held["correct"]:
         print(f"read_access_ns = {held['access_ns']:.4f}")
-    if args.temp != TRIM_TEMP:
+    if apart:
         if not held["correct"]:
             print(f"The kept code {kept:03b} reads wrongly at {args.temp:g} C")
         elif held["margin_ns"] is None:

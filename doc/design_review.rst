@@ -50,8 +50,9 @@ The table below lists every case of both reviews.
    * - R3
      - The model counted the wordline delay twice.
      - serious
-     - Model access is CLK to RWLEN, plus START to SAE, plus SAE to Q.
-     - Not built yet: the model bench (row model_agreement), listed pending.
+     - Model access is CLK to RWLEN, plus START to SAE, plus SAE to Q, each
+       from a block run at the corner.
+     - Bench ``model`` at every corner (row model_agreement).
    * - R4
      - The kept trim margin lies between one and two steps; a tracking step
        spread pushed ss access to 19 to 21 ns.
@@ -72,7 +73,8 @@ The table below lists every case of both reviews.
      - The self-test wrapper had no reset and Q was unknown after reset.
      - serious
      - RST_N, a rising-edge TEST_START and Q held at 0 until the first read.
-     - Not built yet: the Icarus reset test, listed pending.
+     - Bench ``bist``: the reset test (row bist_reset), a second TEST_START
+       during a test and a reset during a test (row bist_bench).
    * - R7
      - The CPU budget overran the 30-minute CI aim.
      - serious
@@ -120,10 +122,12 @@ The table below lists every case of both reviews.
      - The model could trim to another code than the transistors, hidden by
        simulating the transistors at the model's code.
      - serious
-     - The model's read criterion will use the measured latch lead, and its
-       trimmed access will be compared with the transistors at the code their
-       own search keeps.
-     - Not built yet: the model bench, listed pending with this rule.
+     - The model's read criterion uses RWLEN to RWL plus RWL to the earliest
+       SAE that still reads right, measured on the column, and its trimmed
+       access is compared with the transistors at the code their own search
+       keeps.
+     - Bench ``model`` at every corner prints both kept codes (row
+       model_agreement).
 
    * - L1
      - The whole macro did not finish its pattern at ss: ngspice stopped at
@@ -234,6 +238,17 @@ The runs below were made on the schematic netlists.
      - Step 1.94 ns at ff, 0 C and 3.82 ns at ss, 0 C: a spread of 1.97
        against the 1.35 of the plan. The rows read_access and sense_margin
        are still met at every corner; the spread stays on the pending list.
+   * - R3, S5
+     - ``signoff sim signoff/dabram.toml model`` at every corner, 0.8 V
+       (extracted leaves)
+     - Model and transistors each keep code 001 at every corner; model
+       access within 3.08 % of the transistors' (largest at ff, 70 C).
+   * - R6
+     - ``signoff sim signoff/dabram.toml bist``
+     - failures = 0 and unknown_outputs = 0; TEST_DONE 803 cycles after
+       TEST_START, unchanged by a second request during the test; every
+       memory double with a stuck-at, transition, coupling or decoder fault
+       fails the test.
    * - R8
      - ``signoff sim signoff/dabram.toml standby --corner tt``
      - 19.26 nA with ones written last, 18.60 nA with zeros: control 7.69,

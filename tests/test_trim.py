@@ -156,3 +156,9 @@ def test_log_errors():
     assert trim.log_errors("Error: measure  t_q_zero  when(WHEN) : out of interval\n") == []
     assert trim.log_errors("doAnalyses: TRAN:  Timestep too small; time = 3e-07\n")
     assert trim.log_errors("Error: unknown subckt: dabram_sense\n")
+
+
+def test_deck_at_the_production_supply_sets_it_before_the_read():
+    text = trim.deck("header.spice", "cells.spice", [1], 27, supply=0.8)
+    assert text.index("alterparam vdd = 0.8") < text.index("reset") < text.index("tran 0.05n")
+    assert "alterparam vdd" not in trim.deck("header.spice", "cells.spice", [1], 27)

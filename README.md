@@ -9,8 +9,8 @@ Reads are single-ended and timed by a current-starved delay line whose 3-bit tri
 The bitcell, the sense column and the write driver are drawn by one KLayout script from the kit's device
 generators and assembled into the 16 x 16 core, which is DRC clean and LVS matched, and the macro is signed off with
 those leaves extracted. The row decoder, the delay line and the control stay schematic, with junction areas and
-estimated wire loads. The timed model, the self-test logic, the production trim procedure and the datasheet are not
-built yet (see `signoff/pending`).
+estimated wire loads. A timed SystemVerilog model (`model/`), a March C- self-test controller with its wrapper
+(`rtl/`), the production trim procedure and the datasheet (`doc/`) complete the macro.
 
 ## 1 Block diagram
 
@@ -83,6 +83,13 @@ preb_lead) come from `signoff sim signoff/dabram.toml trim` at every corner on t
 | preb_lead | PREB at 50 % ahead of RWL15 at 50 % | 0 ns min | 0.75 ns | ff at 0.8 V, 70 C | extracted leaves |
 | kit_rules_lu_b | farthest N+ point from a substrate tie | 20 um max | 4.56 um | core | layout |
 | kit_rules_wide_space | lines closer than the wide-line rule | 0 | 0 | core | layout |
+| model_agreement | model access against the transistors' after each trims itself | 15 % max | 3.08 % | ff, 70 C | model and extracted leaves |
+| bist_bench | self-test against the model and six faulty memories | 0 failures | 0 | | model, Icarus |
+| bist_reset | wrapper outputs unknown after a two-cycle reset | 0 | 0 | | model, Icarus |
+| bist_setup_slack | routed self-test logic, 10 ns clock, 5 % derate | 0 ns min | 2.44 ns | slow Liberty corner | OpenROAD flow |
+| bist_hold_slack | the same, hold | 0 ns min | 0.10 ns | fast Liberty corner | OpenROAD flow |
+| bist_route | routing violations | 0 | 0 | | OpenROAD flow |
+| flow_slowdown | kit-cell path, ss 0.8 V 0 C over the slow Liberty point | 5 max | 2.97 | ss | kit cells (schematic) |
 
 The drawn leaves have their own configurations. Each shows zero DRC errors and an LVS match at every corner.
 
@@ -104,7 +111,37 @@ the leaves were drawn, because every read bitline now carries about 19 fF agains
 delay line's pulse takes about 0.3 pJ. The crossings of the operating ranges and the trim search under mismatch are
 recorded in doc/crossings.rst and doc/trim-mismatch.rst.
 
-## 3 Use
+## 3 Model and self-test
+
+The timed model `model/dabram.sv` has the macro's pins. Its read access is CLK to RWLEN, plus START to SAE of the
+delay line at the trim code, plus SAE to Q, and a read returns X on Q when SAE comes before the read wordline plus the
+column's earliest correct decision. Its parameters, energies and standby current come from block runs (`model/blocks.py`)
+that the model bench (`model/bench.py`) makes at each corner; it writes them to a file read with
+`+dabram_params=FILE`, trims the model with the self-test in Icarus (`model/trim_tb.sv`), runs the transistors' own
+trim search, and prints both kept codes and `model_error_pct`. Without a file the model takes its typical values.
+
+The wrapper `rtl/dabram_wrap.sv` places the March C- controller `rtl/dabram_bist.sv` between the user pins and the
+macro. While no test runs, A, D, REN and WEN pass straight to the macro. A test runs March C- over the data
+backgrounds 0000, 5555, 3333, 0F0F and 00FF (hex), one operation a clock cycle, and compares each read at the next
+rising edge. The wrapper adds the following pins.
+
+| Pin | Dir | Function |
+|---|---|---|
+| RST_N | in | Active-low reset, asserted asynchronously. Clears the controller, holds TEST_DONE and TEST_PASS low and gives the macro pins to the user |
+| TEST_START | in | A rising edge starts a test. It is ignored while a test runs, and a level held high through reset starts none |
+| TEST_DONE | out | Rises when the test ends and stays high until the next test starts |
+| TEST_PASS | out | High with TEST_DONE when every read of the test matched |
+
+A test is 800 operations. TEST_DONE rises at the 803rd rising CLK edge after TEST_START rises (40.15 us at 50 ns),
+because TEST_START passes a synchroniser and an edge detector and the last read is compared one cycle after it is
+issued. Q is held at 0 from reset until the first read completes, because the macro's output latches power up at
+random. The testbench (`bench/bist.sh`, Icarus) runs the wrapper around the model, powers up with every input unknown
+and counts each output bit still unknown after reset, and runs the controller against six faulty memories of its own
+(stuck-at, transition, coupling, two decoder faults and an intra-word bridge), each of which must fail. The flow script
+`flow/run.sh` takes the controller through the kit's stock OpenROAD flow at a 10 ns clock, timed at the slow and fast
+Liberty corners with a 5 % derate. The production trim procedure and the datasheet are in `doc/`.
+
+## 4 Use
 
 Build the generated netlists and decks, then run the whole macro at the typical corner. `make run` prints the
 address, the word written and the word read of every cycle of the function bench.
@@ -116,14 +153,17 @@ make run
 
 `make check` runs the project's own tests and `signoff run` on every configuration in `signoff/`, and prints its
 CPU and wall time. It is what CI runs (`.ci/run`). One bench at one corner is run with `make sim BENCH=trim
-CORNER=tt`. Two longer runs are kept out of CI and recorded in `doc/`:
+CORNER=tt`. Longer runs are kept out of CI and recorded in `doc/`:
 
 | Target | Run | Record |
 |---|---|---|
 | `make crossings` | each block's shortest bench once at the crossings of the supply, temperature and capacitance ranges | doc/crossings.rst |
 | `make trim-mismatch` | the trim search at ff, 0.8 V, 0 C on 30 fixed-seed mismatch samples | doc/trim-mismatch.rst |
+| `make trim-hold` | the trim search at 0.8 V, 27 C at each process corner, the kept code read at 0 C and 70 C, 0.8 V and 1.32 V | doc/trim-hold.rst |
+| `make pin-timing` | setup and hold at the pins and the minimum cycle at each corner | doc/pin-timing.rst |
+| `make plots` | the datasheet's plots and trim tables (installs matplotlib into `build/venv`) | doc/plots/ |
 
-## 4 Tools
+## 5 Tools
 
 | Tool | Use |
 |---|---|
@@ -134,8 +174,11 @@ CORNER=tt`. Two longer runs are kept out of CI and recorded in `doc/`:
 | Magic, Netgen | extraction and LVS, run by `signoff` |
 | Python 3 with venv, pytest, klayout (PyPI) | generators, the trim search, the own rule script, tests (`make` builds `build/venv`) |
 | GNU make, patch, GNU time | build, planted faults, the CPU time of `make check` |
+| Icarus Verilog 13 | the model's trim search, the self-test testbench |
+| OpenROAD-flow-scripts under `FLOW_HOME`, Yosys with read_slang | the self-test logic's flow (`flow/run.sh`) |
+| matplotlib (PyPI) | the datasheet's plots (`make plots`) |
 
-## 5 Bench CPU time
+## 6 Bench CPU time
 
 The clean-clone `make check` above printed 11,680 s of user and 48 s of system CPU time (195 CPU-minutes) and
 2,951 s of wall time on this machine's 8 cores, shared with other simulations. That run's trim bench ran out of
@@ -149,3 +192,7 @@ its 30 minutes at sf, 0 C, so a passing run spends somewhat less there. The runs
 | column | one read column, trip by DC sweep, 9 transients | 30 samples at ff | 10.0 min |
 | write | one row, one column, decoder, control; RBL tied to VDD | 60 samples | about 20 s a sample |
 | sedelay | delay line, eight codes | 10 points | about 25 s a point |
+| model | control, delay line, sense and column block runs, the model's trim in Icarus, the transistors' trim search | five corners | 17.1 min |
+| bist_flow | self-test logic through the OpenROAD flow on 2 cores | one run | 1.4 min (85 s user, 10 s system) |
+| slowdown | kit-cell path at two points | one run at ss | 23 s |
+| bist | Icarus testbench, wrapper with the model and six faulty memories | one run | 0.4 s |

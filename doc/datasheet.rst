@@ -119,7 +119,7 @@ the code that the trim search kept at 27 C. The table below gives it at 0.8 V.
    * - Read access, worst
      - 14.83 ns
      - ss, 0.8 V, 0 C
-     - extracted, trim bench in the sign-off run (row read_access, limit 20 ns)
+     - extracted, trim bench in the sign-off run of 434da76 (row read_access, limit 20 ns)
    * - Read access, typical
      - 10.37 ns
      - tt, 0.8 V, 27 C
@@ -215,7 +215,7 @@ The model agrees within 3.1 % at every corner against the 15 % limit of the spec
 
 Standby current is the VDD current of the whole macro with the clock stopped, after it has settled. The split below
 is from the standby bench at tt, 0.8 V, 27 C with ones written last, in the sign-off run on a clean clone of commit
-4458bd5 (extracted leaves). The limit of the specification is 40 nA at 0.8 V, 27 C, typical.
+434da76 (extracted leaves). The limit of the specification is 40 nA at 0.8 V, 27 C, typical.
 
 .. list-table::
    :header-rows: 1
@@ -246,7 +246,7 @@ The model's standby current is the sum of its block runs (control, decoder, dela
 
 Read energy is counted from VDD over one whole read cycle, for the word whose 16 bitlines all discharge and whose 16
 outputs all toggle. On the transistors of the whole macro it is 0.966 pJ at tt, 0.8 V (read_energy bench, sign-off
-run of commit 4458bd5, extracted leaves), against the 1 pJ limit.
+run of commit 434da76, extracted leaves), against the 1 pJ limit.
 
 The model takes its energies from block runs: the control, decoder, delay line and column run of a read of ones and of
 a write, plus 16 times one column's read of 0 less its read of 1, and 16 times one column's write. The table below is
@@ -281,7 +281,7 @@ cells, its column run holds one column, and the difference has not been broken d
 =========
 
 The cell is rated by its butterfly hold SNM, its write margin and its write time. The table below is from the
-sign-off run on a clean clone of commit 4458bd5.
+sign-off run on a clean clone of commit 434da76.
 
 .. list-table::
    :header-rows: 1

@@ -24,7 +24,7 @@ def test_capture_log_known_answer():
     values = log("pins_capture_d_hold.log")
     assert pins.captured(values, pins.PINS["d"], 1)
     assert not pins.captured(values, pins.PINS["d"], 0)
-    assert pins.pin_offset_ns(values) == pytest.approx(3.791, abs=1e-3)
+    assert pins.pin_offset_ns(values) == pytest.approx(1.3911, abs=1e-4)
 
 
 def test_garbled_capture_log_fails():
@@ -135,8 +135,10 @@ def test_worst_value_in_either_order(first, second):
 # ----------------------------------------------------------------------------
 # minimum cycle
 # ----------------------------------------------------------------------------
-def test_cycle_log_known_answer():
-    assert pins.cycle_faults(log("pins_cycle.log")) == []
+def test_cycle_logs_known_answer():
+    assert pins.cycle_faults(log("pins_cycle_19ns.log")) == []
+    assert pins.cycle_faults(log("pins_cycle_18ns.log")) == ["RBL15 low at the first check", "RBL14 low at the second check"]
+    assert pins.write_recovery_ns(log("pins_cycle_50ns.log")) == pytest.approx(39.4891, abs=1e-4)
 
 
 @pytest.mark.parametrize("changes, fault", [
@@ -149,12 +151,12 @@ def test_cycle_log_known_answer():
     ({"rbl14_second": 0.6}, "RBL14 low at the second check"),
 ])
 def test_cycle_faults_are_named(changes, fault):
-    assert pins.cycle_faults(log("pins_cycle.log") | changes) == [fault]
+    assert pins.cycle_faults(log("pins_cycle_19ns.log") | changes) == [fault]
 
 
 @pytest.mark.parametrize("name", ["q3_first", "rbl9_second", "preb_second", "supply"])
 def test_missing_cycle_value_fails(name):
-    values = log("pins_cycle.log")
+    values = log("pins_cycle_19ns.log")
     del values[name]
     with pytest.raises(pins.PinError):
         pins.cycle_faults(values)

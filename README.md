@@ -55,12 +55,10 @@ given by the sign-off run below.
 
 ## 2 Results
 
-The figures below come from the sign-off run that `make check` made on a clean clone of commit 4458bd5 (`signoff run`
+The figures below come from the sign-off run that `make check` made on a clean clone of commit 434da76 (`signoff run`
 on every configuration in `signoff/`), with the drawn bitcell, sense column and write driver extracted and the
-decoder, delay line and control as schematics. In that run the trim bench stopped at sf, 0.8 V, 0 C, where the whole
-trim circuit's DC operating point was lost. The trim search now takes its trip at nominal from a one-instance deck
-(doc/notes/read-column-trip.md), and the trim rows (read_access, sense_margin, sense_margin_pretrim, read_access_0v7,
-preb_lead) come from `signoff sim signoff/dabram.toml trim` at every corner on the trim search of commit ed49466. Every other configuration ended SIGNOFF PASS, or SIGNOFF OPEN with only pending rows.
+decoder, delay line and control as schematics. The models configuration dabram ended SIGNOFF PASS, and so did
+dabram_bitcell, dabram_core and dabram_wdrv. dabram_sense ended SIGNOFF OPEN with only its pending row sae_to_q.
 
 | Row | Figure | Limit | Result | Where | From |
 |---|---|---|---|---|---|
@@ -100,16 +98,20 @@ The drawn leaves have their own configurations. Each shows zero DRC errors and a
 | dabram_wdrv | slowest WBL or WBLB edge into 16 cells | 1 ns max | 0.82 ns at ss | PASS |
 | dabram_core | core area; the core writes and reads one row | 9000 um2 max; 16 bits | 4949.8 um2; 16 bits at tt | PASS |
 
-Both planted faults are caught: the decoder's predecode slip by rowdec_decode (762 of 768 lines) and the layout's
-wide-line slip by kit_rules_wide_space (240 places). The kit's own DRC deck does not flag two wide lines too close
-(doc/notes/kit-drc-gaps.md), so the project's rule script is what catches the second.
+All four planted faults are caught: the decoder's predecode slip by rowdec_decode (762 of 768 lines), the layout's
+wide-line slip by kit_rules_wide_space (240 places), the delay line's short step load by sedelay_step_floor
+(1.43 ns at ff, 0 C, and 9 of its 10 points below 2.6 ns), which moves every model delay from code 011 up, and the
+self-test's swapped descending elements by bist_bench (the coupling double then passes). The kit's own DRC deck does
+not flag two wide lines too close (doc/notes/kit-drc-gaps.md), so the project's rule script is what catches the
+layout slip.
 
 The trim search keeps code 001 at every corner, because code 000 fires past the drawn latch's decision. Standby
 splits as follows at tt with ones written last: control 7.68 nA, decoder 3.42 nA, array 3.29 nA, delay line 1.46 nA,
 sense and write columns 3.62 nA (18.49 nA with zeros written last). Read energy is within 3.4 % of its limit since
 the leaves were drawn, because every read bitline now carries about 19 fF against the 3.2 fF estimated, and the
-delay line's pulse takes about 0.3 pJ. The crossings of the operating ranges and the trim search under mismatch are
-recorded in doc/crossings.rst and doc/trim-mismatch.rst.
+delay line's pulse takes about 0.3 pJ. The crossings of the operating ranges, the trim search under mismatch (30 of
+30 samples, kept margin 3.645 ns at worst) and the production code held over temperature and supply (20 of 20 points
+read) are recorded in doc/crossings.rst, doc/trim-mismatch.rst and doc/trim-hold.rst.
 
 ## 3 Model and self-test
 
@@ -180,10 +182,9 @@ CORNER=tt`. Longer runs are kept out of CI and recorded in `doc/`:
 
 ## 6 Bench CPU time
 
-The clean-clone `make check` above printed 11,680 s of user and 48 s of system CPU time (195 CPU-minutes) and
-2,951 s of wall time on this machine's 8 cores, shared with other simulations. That run's trim bench ran out of
-its 30 minutes at sf, 0 C, so a passing run spends somewhat less there. The runs below were timed with
-`/usr/bin/time` on `signoff sim` on the same commits and are given as user CPU time.
+The clean-clone `make check` above printed 9,627 s of user and 52 s of system CPU time (161 CPU-minutes) and
+1,917 s of wall time on this machine's 8 cores, shared with other simulations, which is about 81 minutes on 2 cores
+before sharing. The runs below were timed with `/usr/bin/time` on `signoff sim` and are given as user CPU time.
 
 | Bench | Circuit | Runs | CPU time |
 |---|---|---|---|

@@ -138,7 +138,86 @@ the code that the trim search kept at 27 C. The table below gives it at 0.8 V.
      - extracted, ``make trim-mismatch``
 
 Setup and hold at the pins and the minimum cycle are measured outside CI by ``make pin-timing`` on the trim read
-circuit, and recorded as "Pin timing at 0.8 V".
+circuit with the extracted leaves, every pin driven through 2 kOhm with 1 ns edges (the record "Pin timing at
+0.8 V"). Setup and hold run from CLK at 50 % to the input at 50 %, as the worse of the two data values, so a negative
+hold allows the input to change before the edge. The data flops sit behind the clock gate that WEN opens, so D is
+captured late and needs a positive hold of up to 1.39 ns at ss. The minimum cycle is the shortest period at which a
+write followed by two reads gives the right data with the precharge restored before each read. A write must follow
+a write by at least the write recovery, the time until the write one-shot is back at rest. The table below gives the
+figures at 0.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item (ns)
+     - tt, 27 C
+     - ss, 0 C
+     - ff, 70 C
+     - sf, 0 C
+     - fs, 70 C
+   * - A setup
+     - 0.45
+     - 0.69
+     - 0.34
+     - 0.51
+     - 0.40
+   * - A hold
+     - -0.17
+     - -0.19
+     - -0.16
+     - -0.05
+     - -0.29
+   * - D setup
+     - -0.51
+     - -0.75
+     - -0.32
+     - -0.43
+     - -0.53
+   * - D hold
+     - 0.83
+     - 1.39
+     - 0.50
+     - 0.93
+     - 0.72
+   * - REN setup
+     - 0.73
+     - 1.11
+     - 0.48
+     - 0.81
+     - 0.67
+   * - REN hold
+     - -0.33
+     - -0.47
+     - -0.22
+     - -0.21
+     - -0.43
+   * - WEN setup
+     - 0.56
+     - 0.92
+     - 0.37
+     - 0.58
+     - 0.57
+   * - WEN hold
+     - -0.08
+     - -0.08
+     - -0.07
+     - 0.00
+     - -0.17
+   * - Minimum cycle
+     - 14
+     - 19
+     - 10
+     - 14
+     - 14
+   * - Write recovery
+     - 29.0
+     - 39.5
+     - 22.5
+     - 28.9
+     - 29.4
+
+At the 50 ns cycle of the 0.8 V system every figure leaves room. The worst setup is 1.11 ns (REN at ss), the worst
+hold is 1.39 ns (D at ss), and a write may follow a write at the next edge with any period above 39.5 ns.
 
 4.1 Timed model
 ---------------

@@ -17,7 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from stimulus import _pwl
-from trim import TOLERANCES, SimulationStopped, TrimError, deck, simulate
+from trim import TrimError, deck, simulate_retried
 
 TRIM_CODE       = 0b001
 BITS            = 16
@@ -318,17 +318,6 @@ def shortest_period(right_at, longest=LONGEST_NS, shortest=SHORTEST_NS):
 # ----------------------------------------------------------------------------
 # main
 # ----------------------------------------------------------------------------
-def run(folder, name, build):
-    """One deck, run again at the next tolerance when ngspice stops, as the trim search does."""
-    for attempt, tolerance in enumerate(TOLERANCES):
-        try:
-            return simulate(folder, name + f"_retry{attempt}" * bool(attempt), build(tolerance))
-        except SimulationStopped as error:
-            if attempt == len(TOLERANCES) - 1:
-                raise
-            print(f"{error}; running again with {TOLERANCES[attempt + 1]}")
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
@@ -352,7 +341,7 @@ def main():
                 def right_at(offset):
                     name = f"{key}_{check}_{value}_{len(runs):02d}"
                     runs.append(offset)
-                    values = run(folder, name, lambda tolerance: capture_deck(
+                    values = simulate_retried(folder, name, lambda tolerance: capture_deck(
                         header, netlist, args.temp, tolerance, pin, check, value, offset))
                     return captured(values, pin, value), pin_offset_ns(values)
 
@@ -365,7 +354,7 @@ def main():
     cycles = {}
 
     def cycle_right(period):
-        values = cycles[period] = run(folder, f"cycle_{period}ns", lambda tolerance: cycle_deck(
+        values = cycles[period] = simulate_retried(folder, f"cycle_{period}ns", lambda tolerance: cycle_deck(
             header, netlist, args.temp, tolerance, period))
         faults = cycle_faults(values)
         print(f"cycle at {period} ns: " + ("right" if not faults else "wrong, " + "; ".join(faults)))

@@ -292,6 +292,18 @@ def simulate(folder, name, text):
     return read_values(log)
 
 
+def simulate_retried(folder, name, build, tolerances=TOLERANCES):
+    """Run build(tolerance) at each tolerance in turn until ngspice completes one; a retry's
+    files carry the attempt in their name."""
+    for attempt, tolerance in enumerate(tolerances):
+        try:
+            return simulate(folder, name + f"_retry{attempt}" * bool(attempt), build(tolerance))
+        except SimulationStopped as error:
+            if attempt == len(tolerances) - 1:
+                raise
+            print(f"{error}; running again with {tolerances[attempt + 1]}")
+
+
 # ----------------------------------------------------------------------------
 # main
 # ----------------------------------------------------------------------------
@@ -317,14 +329,8 @@ def main():
     trips = {}
 
     def sample_trip(temp):
-        for attempt, tolerance in enumerate(SWEEP_TOLERANCES):
-            try:
-                return simulate(folder, f"trip_{temp:g}C" + f"_retry{attempt}" * bool(attempt),
-                                deck(header, netlist, [PRETRIM_CODE], temp, tolerance, sweep=True))
-            except SimulationStopped as error:
-                if attempt == len(SWEEP_TOLERANCES) - 1:
-                    raise
-                print(f"{error}; running again with {SWEEP_TOLERANCES[attempt + 1]}")
+        return simulate_retried(folder, f"trip_{temp:g}C", lambda tolerance: deck(
+            header, netlist, [PRETRIM_CODE], temp, tolerance, sweep=True), SWEEP_TOLERANCES)
 
     def trip_at(temp):
         if temp not in trips:
@@ -336,17 +342,9 @@ def main():
 
     def read_codes(codes, temp=TRIM_TEMP, trip=False, supply=None):
         trip_v = trip_at(temp) if trip else None
-        for attempt, tolerance in enumerate(TOLERANCES):
-            name = "read_" + "_".join(f"{code:03b}" for code in codes) + f"_{temp:g}C" + "_trip" * trip
-            name += f"_retry{attempt}" * bool(attempt)
-            try:
-                values = simulate(folder, name, deck(header, netlist, codes, temp, tolerance, trip, trip_v, supply=supply))
-            except SimulationStopped as error:
-                if attempt == len(TOLERANCES) - 1:
-                    raise
-                print(f"{error}; running again with {TOLERANCES[attempt + 1]}")
-                continue
-            break
+        name = "read_" + "_".join(f"{code:03b}" for code in codes) + f"_{temp:g}C" + "_trip" * trip
+        values = simulate_retried(folder, name, lambda tolerance: deck(
+            header, netlist, codes, temp, tolerance, trip, trip_v, supply=supply))
         if trip_v is not None:
             values["trip_v"] = trip_v
         return {code: report(code, temp, trip, values) for code in codes}

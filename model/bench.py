@@ -104,14 +104,9 @@ def transistor_trim(folder, header, netlist, temp):
     and a 1 right, plus one, and the access at that code."""
 
     def read(code):
-        for attempt, tolerance in enumerate(trim.TOLERANCES):
-            name = f"read_{code:03b}" + f"_retry{attempt}" * bool(attempt)
-            try:
-                found = trim.simulate(folder, name, trim.deck(header, netlist, [code], temp, tolerance))
-                return trim.read_result(trim.tagged(found, trim.tag(code)))
-            except trim.SimulationStopped:
-                if attempt == len(trim.TOLERANCES) - 1:
-                    raise
+        found = trim.simulate_retried(folder, f"read_{code:03b}", lambda tolerance: trim.deck(
+            header, netlist, [code], temp, tolerance))
+        return trim.read_result(trim.tagged(found, trim.tag(code)))
 
     first, kept, results = trim.search(read)
     if kept is None:

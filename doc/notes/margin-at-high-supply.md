@@ -1,0 +1,8 @@
+# Sense margin at 1.32 V
+
+The production code is kept at 0.8 V and 27 C. `make trim-hold` read that code at 1.32 V at every process corner:
+it read correctly at all ten points, but the margin past the trip was 1.77 ns at ff, 0 C, 1.95 ns at sf, 0 C and
+1.99 ns at tt, 0 C, against at least 4.02 ns at 0.8 V. The specification sets the 2 ns margin at 0.8 V only, and the
+drawn latch needs SAE 0.12 ns after the trip at ff, 0.8 V, so no row is missed. Nothing was changed. The datasheet
+states the smaller margin at 1.32 V, and a longer step at high supply is the place to start if a part must keep
+2 ns there.

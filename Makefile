@@ -13,7 +13,7 @@ JOBS    ?= 3
 GENERATED := spice/dabram_array.spice spice/dabram.spice \
              bench/function.sp bench/standby.sp bench/read_energy.sp bench/write.sp
 
-.PHONY: all run sim blocks check test signoff clean crossings trim-mismatch trim-hold pin-timing plots
+.PHONY: all run sim blocks check test signoff clean crossings trim-mismatch trim-hold pin-timing plots solver-check random-sequence
 
 all: $(VENV)/.done $(GENERATED) layout
 
@@ -85,9 +85,21 @@ trim-hold: all
 	  --at trim_vdd=0.8 -j $(JOBS) --out build/trim-hold | tee build/trim-hold.log
 	$(PYTHON) scripts/trim_hold_record.py build/trim-hold/spec
 
+solver-check: all
+	cd bench && ../$(PYTHON) gen_decks.py --solvers ../build/solver-check/decks
+	signoff sim records/solver_check.toml solver_trap_5e4 solver_trap_1e4 solver_gear_5e4 solver_gear_1e4 \
+	  --corner tt,ss,ff,sf,fs -j $(JOBS) --out build/solver-check | tee build/solver-check.log
+	$(PYTHON) scripts/solver_check_record.py build/solver-check/spec
+
 pin-timing: all
 	signoff sim records/pin_timing.toml pins -j $(JOBS) --out build/pin-timing | tee build/pin-timing.log
 	$(PYTHON) scripts/pin_timing_record.py build/pin-timing/spec
+
+random-sequence: all
+	cd bench && ../$(PYTHON) gen_sequence.py .
+	signoff sim records/random_sequence.toml sequence --corner tt,ss,ff,sf,fs -j 5 \
+	  --out build/random-sequence | tee build/random-sequence.log
+	$(PYTHON) scripts/sequence_record.py build/random-sequence/spec
 
 # ---------------------------------------------------------------- datasheet plots
 plots: all $(VENV)/.plots

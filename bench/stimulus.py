@@ -10,6 +10,7 @@ FIRST_EDGE_NS = 30
 EDGE_NS = 1
 SETUP_NS = 25
 BITS = 16
+ROWS = 16
 
 
 @dataclass
@@ -26,7 +27,7 @@ class Cycle:
 @dataclass
 class Plan:
     cycles: list
-    trim: int = 0b011
+    trim: int
     edges: list = field(default_factory=list)
 
     def __post_init__(self):
@@ -118,3 +119,34 @@ def latch_states(ctrl, senses=None):
     if senses:
         lines += [f".ic v({senses}{bit}.ql)=0 v({senses}{bit}.qlb)={{vdd}}" for bit in range(BITS)]
     return lines
+
+
+def stored_words(start, cycles):
+    """{row: word} held by every row after the cycles, from the rows' starting words."""
+    if sorted(start) != list(range(ROWS)):
+        raise ValueError("the starting words must name every row once")
+    words = dict(start)
+    for cycle in cycles:
+        if cycle.kind == "write":
+            words[cycle.address] = cycle.word
+    return words
+
+
+def cell_check(path, words, at_ns):
+    """The .save nodes and the control lines that count every bitcell whose Q differs from
+    `words` at `at_ns`. Each cell has its own measure, and only a cell whose measure
+    succeeded and whose level is right counts as held, so a lost measure shows as a flip."""
+    nodes = [f"v({path}.xr{row}c{bit}.q)" for row in range(ROWS) for bit in range(BITS)]
+    lines = ["let cells_held = 0"]
+    for row in range(ROWS):
+        for bit in range(BITS):
+            one = (words[row] >> bit) & 1
+            name = f"cell_r{row}c{bit}"
+            lines += [
+                f"meas tran {name} find v({path}.xr{row}c{bit}.q) at={at_ns:g}n",
+                f"if {name} {'gt' if one else 'lt'} half",
+                "  let cells_held = cells_held + 1",
+                "end",
+            ]
+    lines += [f"let cells_flipped = {ROWS * BITS} - cells_held", "print cells_flipped"]
+    return nodes, lines

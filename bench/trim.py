@@ -39,6 +39,8 @@ TOLERANCES = ["reltol=5e-4 rshunt=1e12", "reltol=5e-4 abstol=1e-10 rshunt=1e12",
 # with rshunt at 1e12; at 1e9 it converged, and the trip of a sample that converged both ways
 # moved by 0.06 mV.
 SWEEP_TOLERANCES = ["reltol=5e-4 rshunt=1e9", "reltol=5e-4 rshunt=1e8"]
+# 6 ns of SAE in 10 halvings places the decision within 6 ps
+DECISION_STEPS = 10
 
 
 # the runs can't give a figure: a crash, a missing or garbled value
@@ -162,6 +164,98 @@ def trip_deck(header, netlist, temp):
         ".end",
         "",
     ])
+
+
+def decision_deck(header, netlist, temp, trip_v, tolerance=TOLERANCES[0]):
+    """The deciding column alone, cell 0 reading a 0 over 15 cells holding 1, with RWL, PREB and
+    SAE from sources. SAE is moved by bisection between 2 ns before and 4 ns after RBL crosses
+    the latch's trip, and the earliest SAE that still reads the 0 is the latch's own decision."""
+    lines = [
+        "* sense latch decision on its column",
+        f".include {header}",
+        f".temp {temp}",
+        f".include {netlist}",
+        ".param tsae=40n",
+        ".csparam vddc={vdd}",
+        "VDD vdd 0 {vdd}",
+        "VSS vss 0 0",
+        "VWWL wwl 0 0",
+        "VRWLO rwloff 0 0",
+        "VWBL wbl 0 0",
+        "VWBLB wblb 0 {vdd}",
+        "VPREB preb_src 0 pwl(0 0 5n 0 6n {vdd})",
+        "VRWL rwl_src 0 pwl(0 0 7n 0 8n {vdd})",
+        "* the delay line's driver gives SAE an edge of about 0.5 ns",
+        "VSAE sae_src 0 pwl(0 0 {tsae-0.25n} 0 {tsae+0.25n} {vdd})",
+        *[f"R{name} {name}_src {name} 2k" for name in ("preb", "rwl", "sae")],
+        "CRWL rwl 0 33f",
+        "XSENSE rbl preb sae q vdd vss dabram_sense",
+        "CQ q 0 10f",
+    ]
+    for cell in range(16):
+        lines.append(f"XC{cell} wbl wblb rbl wwl {'rwl' if cell == 0 else 'rwloff'} vdd vdd vss dabram_bitcell")
+    lines += [".ic v(xc0.q)=0 v(xc0.qb)={vdd} v(rbl)={vdd}"]
+    lines += [f".ic v(xc{cell}.q)={{vdd}} v(xc{cell}.qb)=0" for cell in range(1, 16)]
+    lines += [
+        "* output latch starts at 1, opposite to the 0 read",
+        ".ic v(xsense.ql)={vdd} v(xsense.qlb)=0",
+        f".option method=gear {tolerance}",
+        ".save v(rbl) v(sae) v(q)",
+        ".control",
+        "* a try counts only where Q has resolved, not where it hangs near the middle",
+        "let resolved = vddc / 10",
+        "let half = vddc / 2",
+        f"set tripv = {trip_v:.6g}",
+        "tran 10p 44n 0 50p uic",
+        "meas tran t_trip when v(rbl)=$tripv fall=1",
+        "meas tran q_late find v(q) at=43.9n",
+        "set tx = $&t_trip",
+        "let late_ok = q_late lt resolved",
+        "set lateok = $&late_ok",
+        "let x = t_trip + 4n",
+        "set pass = $&x",
+        "let x = t_trip - 2n",
+        "set fail = $&x",
+        "set passsae = 0",
+        f"repeat {DECISION_STEPS}",
+        "  let x = ($pass + $fail) / 2",
+        "  set try = $&x",
+        "  let x = $try + 4n",
+        "  set tstop = $&x",
+        "  let x = $try + 3.9n",
+        "  set tend = $&x",
+        "  alterparam tsae = $try",
+        "  reset",
+        "  tran 10p $tstop 0 50p uic",
+        "  meas tran q_try find v(q) at=$tend",
+        "  meas tran t_sae_try when v(sae)=$&half rise=1",
+        "  if q_try lt resolved",
+        "    set pass = $try",
+        "    set passsae = $&t_sae_try",
+        "  else",
+        "    set fail = $try",
+        "  end",
+        "end",
+        "let decision_late_ok = $lateok",
+        "let decision_t_trip = $tx",
+        "let decision_t_sae = $passsae",
+        "print decision_late_ok decision_t_trip decision_t_sae",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def decision_lag(values):
+    """Time from RBL crossing the trip to the earliest SAE that still reads the 0, in ns; negative
+    when the latch decides before the trip. A read that fails even with SAE 4 ns late, or a
+    bisection that found no correct SAE, gives no decision."""
+    if missing := [name for name in ("decision_late_ok", "decision_t_trip", "decision_t_sae") if name not in values]:
+        raise TrimError(f"the decision run printed no {', '.join(missing)}")
+    if values["decision_late_ok"] != 1 or values["decision_t_sae"] <= 0:
+        raise TrimError("the deciding latch read no 0 in its decision run")
+    return (values["decision_t_sae"] - values["decision_t_trip"]) * 1e9
 
 
 def deck(header, netlist, codes, temp, tolerance=TOLERANCES[0], trip=False, trip_v=None, sweep=False, supply=None):
@@ -364,6 +458,17 @@ def main():
     def read(code):
         return read_codes([code], supply=args.trim_vdd)[code]
 
+    # The decision run holds its own latch, which under mismatch is another draw than the
+    # deciding one, so the margin past the decision is taken at nominal only.
+    def print_decision(margin_ns):
+        if mismatch:
+            print("No margin past the latch's decision is taken under mismatch")
+            return
+        lag = decision_lag(simulate_retried(folder, f"decision_{args.temp:g}C", lambda tolerance: decision_deck(
+            header, netlist, args.temp, trip_at(args.temp), tolerance)))
+        print(f"decision_lag_ns = {lag:.4f}")
+        print(f"decision_margin_ns = {margin_ns - lag:.4f}")
+
     # The held code is read apart from the search wherever the search ran at other conditions.
     apart = args.temp != TRIM_TEMP or args.trim_vdd is not None
 
@@ -401,6 +506,7 @@ def main():
             print(f"At the kept code {kept:03b} SAE fires before RBL reaches the trip")
         else:
             print(f"sense_margin_ns = {held['margin_ns']:.4f}")
+            print_decision(held["margin_ns"])
     return 0
 
 

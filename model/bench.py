@@ -123,7 +123,7 @@ def main():
     decks = {
         "control": blocks.control(header, netlist),
         "delay_line": blocks.delay_line(header, netlist),
-        "sense": blocks.adapted(ROOT / "bench/sense.sp", header, netlist),
+        "sense": blocks.without_lead(blocks.adapted(ROOT / "bench/sense.sp", header, netlist)),
         "column_decide": blocks.adapted(ROOT / "bench/column.sp", header, netlist),
         "column_energy": blocks.column(header, netlist),
     }

@@ -36,6 +36,19 @@ def adapted(path, header, netlist):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *kept])
 
 
+def without_lead(text):
+    """The sense deck with its lead bisection cut to no step and the lead left unprinted: the
+    model takes SAE to Q and the two reads from it, and the eight bisection runs cost about 20 s."""
+    lines = text.split("\n")
+    steps = [index for index, line in enumerate(lines) if line.strip() == "repeat 8"]
+    printed = [index for index, line in enumerate(lines) if line.startswith('echo "lead_ns =')]
+    if len(steps) != 1 or len(printed) != 1:
+        raise ValueError("the sense deck has no single lead bisection to cut")
+    lines[steps[0]] = "repeat 0"
+    del lines[printed[0]]
+    return "\n".join(lines)
+
+
 # ----------------------------------------------------------------------------
 # control: CLK to RWLEN and RWLEN to RWL, energy and idle current
 # ----------------------------------------------------------------------------

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 from measure import MeasureError, read_values  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-FIGURES = ("kept_code", "held_code_correct", "sense_margin_ns", "read_access_ns")
+FIGURES = ("kept_code", "held_code_correct", "sense_margin_ns", "decision_margin_ns", "read_access_ns")
 FOLDER = re.compile(r"(?P<corner>[a-z]+)_temp_(?P<temp>[-\d.]+)_trim_vdd_0\.8_vdd_(?P<vdd>[\d.]+)")
 
 
@@ -46,16 +46,17 @@ def cell(values, name):
 
 def table(found, commit):
     held = [values.get("held_code_correct") == 1 for values in found.values()]
-    margins = {}
+    margins, decisions = {}, {}
     for key, values in found.items():
-        if "sense_margin_ns" in values:
-            low = key[1] <= 0.8
-            margins[low] = min(margins.get(low, (values["sense_margin_ns"], key)), (values["sense_margin_ns"], key))
+        low = key[1] <= 0.8
+        for name, least in (("sense_margin_ns", margins), ("decision_margin_ns", decisions)):
+            if name in values:
+                least[low] = min(least.get(low, (values[name], key)), (values[name], key))
     if True not in margins:
         raise MeasureError("no run at 0.8 V gives a sense margin")
 
-    def smallest(low):
-        margin, (corner, vdd, temp) = margins[low]
+    def smallest(low, least=margins):
+        margin, (corner, vdd, temp) = least[low]
         return f"{margin:.2f} ns ({corner}, {vdd:g} V, {temp:g} C)"
 
     lines = [
@@ -69,6 +70,11 @@ def table(found, commit):
         f"The kept code read correctly at {sum(held)} of {len(held)} points. The smallest sense margin at 0.8 V was"
         f" {smallest(True)}, against the 2 ns that the specification sets at 0.8 V."
         + (f" Above 0.8 V, where no margin is specified, the smallest was {smallest(False)}." if False in margins else ""),
+        "",
+        "The margin past the latch's own decision is SAE less the earliest SAE at which the deciding latch, on its own"
+        " column, still reads the 0, so it leaves out the time the latch needs past the trip."
+        + (f" Its smallest value was {smallest(True, decisions)} at 0.8 V" if True in decisions else " No run at 0.8 V gave it")
+        + (f" and {smallest(False, decisions)} above 0.8 V." if False in decisions else "."),
         "",
         ".. list-table::",
         "   :header-rows: 1",

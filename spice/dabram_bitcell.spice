@@ -23,7 +23,8 @@ XWA_R WBLB WWL QB VSS sg13_lv_nmos w=0.26u l=0.13u ng=1 ad=0.044p as=0.044p pd=0
 XRA RBL RWL X   VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.64u ps=0.64u
 XRD X   QB  F   VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.054p as=0.027p pd=0.66u ps=0.33u
 XRF F   RWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.027p as=0.051p pd=0.33u ps=0.64u
-* keeper holds X at VDD while Q = 1, so an unselected cell leaks through two off devices
+* Keeper holds X at VDD while Q = 1, so RA sees no voltage and the cell does not leak onto RBL.
+* An unselected cell holding 0 leaks through RA and RF, both off, in series.
 XRK X   QB  VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.026p pd=0.98u ps=0.49u
 
 .ends dabram_bitcell

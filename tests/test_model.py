@@ -115,6 +115,17 @@ def test_adapted_deck_without_project_cells_fails(tmp_path):
         blocks.adapted(deck, "h", "n")
 
 
+def test_sense_deck_for_the_model_runs_no_lead_bisection():
+    text = blocks.without_lead(blocks.adapted(Path(bench.ROOT) / "bench/sense.sp", "h", "n"))
+    assert "repeat 0" in text and "repeat 8" not in text and 'echo "lead_ns' not in text
+    assert 'echo "sae_to_q_ns = $&sae_to_q_ns"' in text and 'echo "read0_ok = $&read0_ok"' in text
+
+
+def test_sense_deck_without_a_bisection_fails():
+    with pytest.raises(ValueError):
+        blocks.without_lead("* title\nrepeat 4\n")
+
+
 def test_delay_line_reads_every_code_in_one_run():
     text = blocks.delay_line("h", "n")
     assert text.count("tran 0.05n") == 8 and "alterparam trim2 = 1" in text

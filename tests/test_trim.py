@@ -162,3 +162,36 @@ def test_deck_at_the_production_supply_sets_it_before_the_read():
     text = trim.deck("header.spice", "cells.spice", [1], 27, supply=0.8)
     assert text.index("alterparam vdd = 0.8") < text.index("reset") < text.index("tran 0.05n")
     assert "alterparam vdd" not in trim.deck("header.spice", "cells.spice", [1], 27)
+
+
+# ----------------------------------------------------------------------------
+# decision of the deciding latch
+# ----------------------------------------------------------------------------
+def decision(**changes):
+    return {"decision_late_ok": 1, "decision_t_trip": 20e-9, "decision_t_sae": 20.9e-9} | changes
+
+
+@pytest.mark.parametrize("sae, lag", [(20.9e-9, 0.9), (19.6e-9, -0.4)])
+def test_decision_lag_sign(sae, lag):
+    assert trim.decision_lag(decision(decision_t_sae=sae)) == pytest.approx(lag)
+
+
+@pytest.mark.parametrize("changes", [{"decision_late_ok": 0}, {"decision_t_sae": 0}])
+def test_no_decision_fails(changes):
+    with pytest.raises(trim.TrimError):
+        trim.decision_lag(decision(**changes))
+
+
+@pytest.mark.parametrize("name", ["decision_late_ok", "decision_t_trip", "decision_t_sae"])
+def test_decision_missing_value_fails(name):
+    given = decision()
+    del given[name]
+    with pytest.raises(trim.TrimError):
+        trim.decision_lag(given)
+
+
+def test_decision_deck_bisects_one_latch_on_its_column():
+    text = trim.decision_deck("header.spice", "cells.spice", 0, 0.4178)
+    assert text.count("dabram_sense") == 1 and text.count("dabram_bitcell") == 16
+    assert f"repeat {trim.DECISION_STEPS}" in text and "set tripv = 0.4178" in text
+    assert "alterparam tsae = $try" in text and "print decision_late_ok decision_t_trip decision_t_sae" in text

@@ -60,3 +60,12 @@ def test_unknown_folder_and_empty_run_fail(tmp_path):
     run(tmp_path, "nokit_temp_x", GOOD.format(margin=3.0))
     with pytest.raises(record.MeasureError):
         record.points(tmp_path)
+
+
+def test_decision_margin_is_given_at_each_supply_in_either_order(tmp_path):
+    run(tmp_path, "ff_temp_0.0_trim_vdd_0.8_vdd_1.32", GOOD.format(margin=1.77) + "decision_margin_ns = 1.31\n")
+    run(tmp_path, "ss_temp_0.0_trim_vdd_0.8_vdd_0.8", GOOD.format(margin=6.6) + "decision_margin_ns = 5.5\n")
+    run(tmp_path, "tt_temp_70.0_trim_vdd_0.8_vdd_0.8", GOOD.format(margin=4.1) + "decision_margin_ns = 3.9\n")
+    text = record.table(record.points(tmp_path), "abc1234")
+    assert "Its smallest value was 3.90 ns (tt, 0.8 V, 70 C) at 0.8 V and 1.31 ns (ff, 1.32 V, 0 C) above 0.8 V." in text
+    assert "     - 1.31" in text

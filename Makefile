@@ -44,7 +44,7 @@ build/layout/dabram_core.gds: layout/draw.py
 # ---------------------------------------------------------------- main job
 run: all
 	$(PYTHON) scripts/spicerun bench/function.sp --corner tt --out build/run/function-tt > build/run-function.log; \
-	status=$$?; grep -E "^(write|read) address|^bits_ok" build/run-function.log | $(PYTHON) scripts/pattern.py; exit $$status
+	status=$$?; grep -E "^(write|read) cycle|^bits_ok" build/run-function.log | $(PYTHON) scripts/pattern.py; exit $$status
 
 sim: all
 	signoff sim signoff/dabram.toml $(BENCH) --corner $(CORNER)

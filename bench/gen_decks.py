@@ -41,6 +41,33 @@ def supplies():
     return ["VDD vdd 0 {vdd}", "VSS vss 0 0"]
 
 
+def read_checks(made):
+    """Control lines that check every read of the plan on Q at SAMPLE_NS after its edge and echo
+    every cycle. A failed measure leaves its bit at -1, so it counts as lost and never as the bit
+    before it."""
+    lines = []
+    for number, (cycle, edge) in enumerate(zip(made.cycles, made.edges)):
+        if cycle.kind != "read":
+            word = f" word {cycle.word}" if cycle.kind == "write" else ""
+            lines.append(f"echo {cycle.kind} cycle {number} address {cycle.address}{word}")
+            continue
+        lines += [f"let word_{number} = 0", f"let lost_{number} = 0"]
+        for bit in range(BITS):
+            want = (cycle.expect >> bit) & 1
+            level = f"level_{number}_{bit}"
+            lines += [
+                f"meas tran {level} find v(q{bit}) at={edge + SAMPLE_NS:g}n",
+                "let bit = -1",
+                f"let bit = {level} gt half",
+                f"let bits_ok = bits_ok + (bit eq {want})",
+                f"let lost_{number} = lost_{number} + (bit lt 0)",
+                f"let word_{number} = word_{number} + (bit gt 0) * {1 << bit}",
+            ]
+        lines.append(f"echo read cycle {number} address {cycle.address} expect {cycle.expect}"
+                     f" word $&word_{number} lost $&lost_{number}")
+    return lines
+
+
 # ----------------------------------------------------------------------------
 # function
 # ----------------------------------------------------------------------------
@@ -75,21 +102,7 @@ def function(options=FUNCTION, spice="../spice"):
         "let half = v(vdd)[0] / 2",
         "let bits_ok = 0",
     ]
-    for number, (cycle, edge) in enumerate(zip(made.cycles, made.edges)):
-        if cycle.kind == "write":
-            lines.append(f"echo write address {cycle.address} word {cycle.word}")
-            continue
-        lines.append(f"let word_{number} = 0")
-        for bit in range(BITS):
-            want = (cycle.expect >> bit) & 1
-            level = f"level_{number}_{bit}"
-            lines += [
-                f"meas tran {level} find v(q{bit}) at={edge + SAMPLE_NS:g}n",
-                f"let bit = {level} gt half",
-                f"let bits_ok = bits_ok + (bit eq {want})",
-                f"let word_{number} = word_{number} + bit * {1 << bit}",
-            ]
-        lines.append(f"echo read address {cycle.address} expect {cycle.expect} word $&word_{number}")
+    lines += read_checks(made)
     lines += ["* 8 reads x 16 bits = 128 when every bit is right", "print bits_ok"]
     lines += ["* every cell of the array against what it should hold at the end", *check, ".endc", ""]
     return "\n".join(lines)

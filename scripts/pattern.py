@@ -8,9 +8,9 @@ import sys
 rows = []
 bits_ok = None
 for line in sys.stdin:
-    if match := re.match(r"write address (\d+) word (\d+)", line):
+    if match := re.match(r"write cycle \d+ address (\d+) word (\d+)", line):
         rows.append(("write", int(match[1]), int(match[2]), None))
-    elif match := re.match(r"read address (\d+) expect (\d+) word (\S+)", line):
+    elif match := re.match(r"read cycle \d+ address (\d+) expect (\d+) word (\S+)", line):
         rows.append(("read", int(match[1]), int(match[2]), round(float(match[3]))))
     elif match := re.match(r"bits_ok\s*=\s*(\S+)", line):
         bits_ok = round(float(match[1]))

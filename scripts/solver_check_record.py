@@ -18,7 +18,7 @@ from measure import MeasureError, read_values  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 SETTINGS = ("trap_5e4", "trap_1e4", "gear_5e4", "gear_1e4")
-READ = re.compile(r"(?m)^read address (\d+) expect (\d+) word (\d+)\s*$")
+READ = re.compile(r"(?m)^read cycle \d+ address (\d+) expect (\d+) word (\d+) lost \d+\s*$")
 
 
 def run(log):

@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import solver_check_record as record  # noqa: E402
 
-GOOD = "read address 0 expect 21845 word 21845\nread address 5 expect 43690 word 43690\nbits_ok = 1.28e+02\ncells_flipped = 0\n"
+GOOD = "read cycle 4 address 0 expect 21845 word 21845 lost 0\nread cycle 5 address 5 expect 43690 word 43690 lost 0\nbits_ok = 1.28e+02\ncells_flipped = 0\n"
 
 
 def lay(folder, text=GOOD, changes=None):
@@ -44,7 +44,7 @@ def test_the_same_wrong_word_in_every_setting_is_listed(tmp_path):
 
 
 def test_a_stopped_or_garbled_run_is_written_down(tmp_path):
-    stopped = "read address 0 expect 21845 word 21845\ntimestep too small\n"
+    stopped = "read cycle 4 address 0 expect 21845 word 21845 lost 0\ntimestep too small\n"
     garbled = GOOD.replace("cells_flipped = 0", "cells_flipped = failed")
     lay(tmp_path, changes={("tt", "gear_5e4"): stopped, ("fs", "trap_1e4"): garbled})
     found = record.runs(tmp_path)

@@ -39,7 +39,7 @@ TOLERANCES = ["reltol=5e-4 rshunt=1e12", "reltol=5e-4 abstol=1e-10 rshunt=1e12",
 # with rshunt at 1e12; at 1e9 it converged, and the trip of a sample that converged both ways
 # moved by 0.06 mV.
 SWEEP_TOLERANCES = ["reltol=5e-4 rshunt=1e9", "reltol=5e-4 rshunt=1e8"]
-# 6 ns of SAE in 10 halvings places the decision within 6 ps
+# 8 ns of SAE in 10 halvings places the decision within 8 ps
 DECISION_STEPS = 10
 
 
@@ -206,13 +206,13 @@ def decision_deck(header, netlist, temp, trip_v, tolerance=TOLERANCES[0]):
         "let resolved = vddc / 10",
         "let half = vddc / 2",
         f"set tripv = {trip_v:.6g}",
-        "tran 10p 44n 0 50p uic",
+        "tran 10p 50n 0 50p uic",
         "meas tran t_trip when v(rbl)=$tripv fall=1",
-        "meas tran q_late find v(q) at=43.9n",
+        "meas tran q_late find v(q) at=49.9n",
         "set tx = $&t_trip",
         "let late_ok = q_late lt resolved",
         "set lateok = $&late_ok",
-        "let x = t_trip + 4n",
+        "let x = t_trip + 6n",
         "set pass = $&x",
         "let x = t_trip - 2n",
         "set fail = $&x",
@@ -220,9 +220,9 @@ def decision_deck(header, netlist, temp, trip_v, tolerance=TOLERANCES[0]):
         f"repeat {DECISION_STEPS}",
         "  let x = ($pass + $fail) / 2",
         "  set try = $&x",
-        "  let x = $try + 4n",
+        "  let x = $try + 8n",
         "  set tstop = $&x",
-        "  let x = $try + 3.9n",
+        "  let x = $try + 7.9n",
         "  set tend = $&x",
         "  alterparam tsae = $try",
         "  reset",
@@ -249,7 +249,7 @@ def decision_deck(header, netlist, temp, trip_v, tolerance=TOLERANCES[0]):
 
 def decision_lag(values):
     """Time from RBL crossing the trip to the earliest SAE that still reads the 0, in ns; negative
-    when the latch decides before the trip. A read that fails even with SAE 4 ns late, or a
+    when the latch decides before the trip. A read that fails even with SAE late, or a
     bisection that found no correct SAE, gives no decision."""
     if missing := [name for name in ("decision_late_ok", "decision_t_trip", "decision_t_sae") if name not in values]:
         raise TrimError(f"the decision run printed no {', '.join(missing)}")

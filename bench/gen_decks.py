@@ -24,9 +24,9 @@ TOLERANCE = [".option method=gear reltol=5e-4"]
 # stopped the function bench at ss; 1 Tohm on every node gives them a DC path. Standby keeps
 # TOLERANCE alone, because 1 Tohm adds 0.8 pA at every node held at VDD, a few nA in all.
 ACTIVE = [".option method=gear reltol=5e-4 rshunt=1e12"]
-# Gear stopped the function bench at tt on the delay line's tap-to-SAE edge at code 011, with no
-# cause found in the circuit; the trapezoidal method runs it through at every corner.
-FUNCTION = [".option method=trap reltol=5e-4 rshunt=1e12"]
+# The trapezoidal method rang on fast nodes at ff and flipped undriven cells in one step, so the
+# function benches take the Gear method, which the solver cross-check holds to the same bits.
+FUNCTION = ACTIVE
 # The solver cross-check runs the function bench under both methods at two tolerances.
 SOLVERS = {f"{method}_{reltol}": [f".option method={method} reltol={reltol} rshunt=1e12"]
            for method in ("trap", "gear") for reltol in ("5e-4", "1e-4")}

@@ -86,7 +86,7 @@ trim-hold: all
 	$(PYTHON) scripts/trim_hold_record.py build/trim-hold/spec
 
 solver-check: all
-	cd bench && ../$(PYTHON) gen_decks.py --solvers ../build/solver-check/decks
+	cd bench && ../$(PYTHON) gen_decks.py --solvers ../build/solver-decks
 	signoff sim records/solver_check.toml solver_trap_5e4 solver_trap_1e4 solver_gear_5e4 solver_gear_1e4 \
 	  --corner tt,ss,ff,sf,fs -j $(JOBS) --out build/solver-check | tee build/solver-check.log
 	$(PYTHON) scripts/solver_check_record.py build/solver-check/spec

@@ -33,3 +33,10 @@ stop. The trapezoidal method ran the same deck through with all 128 bits right a
 signoff/dabram.toml function`, 38.5 CPU minutes for the five corners, against about 15 minutes for one corner under
 gear). The function bench uses it, and the other macro benches keep gear, which completes them. The cause of the
 gear stop is not found.
+
+## 4 Back to the Gear method
+
+At the kept code 001 the trapezoidal method flipped undriven cells at ff (doc/notes/latch-flips-under-trap.md). With
+the delay line held within its rails, the function bench under the Gear method at reltol 5e-4 ran through at tt and
+ss with every bit right and no cell flipped (`signoff sim records/solver_check.toml solver_gear_5e4 --corner tt,ss`),
+so the function benches went back to it, and the solver cross-check records all four settings at every corner.

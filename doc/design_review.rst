@@ -10,14 +10,15 @@ design work, by reading and arithmetic only. The first review found the eight
 cases R1 to R8. A second review added the cases S1 to S5, which were then
 simulated on the first transistor-level cut where a circuit existed. The first
 cut itself was then reviewed with the revised plan, which added the cases L1
-to L8. Each case
+to L8, and the drawn macro with its model and self-test added the cases D1
+to D16, of which D1, D2, D3, D13, D14 and D16 are listed here. Each case
 below gives the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. Runs named here are recorded in section 3.
 
 2 Cases
 =======
 
-The table below lists every case of both reviews.
+The table below lists every case of the reviews.
 
 .. list-table::
    :header-rows: 1
@@ -203,6 +204,54 @@ The table below lists every case of both reviews.
        whole-macro runs finish without retries. ``make check`` prints its CPU
        time.
      - The CPU and wall time of ``make check`` in the README.
+   * - D1
+     - Whole-macro verdicts depended on the solver: at code 001 the
+       function bench read 120 of 128 bits at ff under the trapezoidal
+       method, and a longer sequence stopped at fs and ff.
+     - serious
+     - The trapezoidal method rang on fast nodes once its step grew to
+       1 ns and moved undriven cells into their other state in one step
+       (doc/notes/latch-flips-under-trap.md). The function benches run
+       under the Gear method, and each run counts every one of the 256
+       cells that holds a wrong value at its end.
+     - ``make solver-check`` (doc/solver-check.rst); own row
+       function_cells at every corner.
+   * - D2
+     - No CI bench ran the whole macro at the code that the trim search
+       keeps.
+     - serious
+     - The function, function_tt, read_energy and standby benches take the
+       kept code 001 from one constant of the deck generator.
+     - Rows function, function_tt, read_energy, standby_current;
+       ``make random-sequence`` (doc/random-sequence.rst).
+   * - D3
+     - Delay-line nodes rose up to 0.28 V above a 1.32 V supply.
+     - serious
+     - The starving devices are 0.2 um by 2.5 um on twice the load, S sits
+       above MSEL in the SAE gate, and a gate capacitor takes the charge
+       left on the stack node (doc/notes/sedelay-design.md). The inner
+       wires carry estimated loads.
+     - Own rows sedelay_over_vdd and sedelay_under_vss at 0.8 V and
+       1.32 V, 0 C and 70 C, every corner.
+   * - D13
+     - The margin counted the latch's own lag past the trip as slack.
+     - minor
+     - The trim bench also gives SAE past the earliest SAE at which the
+       deciding latch, on its own column, still reads the 0.
+     - Printed row sense_margin_decision; ``make trim-hold`` at 1.32 V
+       (doc/trim-hold.rst).
+   * - D14
+     - Most periphery MOSFETs took the kit's default junction areas.
+     - minor
+     - Every MOSFET of the hand-written schematics carries as, ad, ps and
+       pd for a compact layout (doc/notes/junction-areas.md).
+     - Every row at every corner after the change.
+   * - D16
+     - CI spent 207 CPU-minutes.
+     - minor
+     - The model bench runs the sense deck without its lead bisection,
+       which the model does not use.
+     - The CPU time of ``make check`` in the README.
 
 3 Recorded runs
 ===============

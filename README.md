@@ -163,6 +163,8 @@ CORNER=tt`. Longer runs are kept out of CI and recorded in `doc/`:
 | `make trim-mismatch` | the trim search at ff, 0.8 V, 0 C on 30 fixed-seed mismatch samples | doc/trim-mismatch.rst |
 | `make trim-hold` | the trim search at 0.8 V, 27 C at each process corner, the kept code read at 0 C and 70 C, 0.8 V and 1.32 V | doc/trim-hold.rst |
 | `make pin-timing` | setup and hold at the pins and the minimum cycle at each corner | doc/pin-timing.rst |
+| `make solver-check` | the function bench at every corner under the trapezoidal and the Gear method, each at reltol 5e-4 and 1e-4 | doc/solver-check.rst |
+| `make random-sequence` | a seeded random sequence of 48 cycles of the whole macro at the kept code at every corner | doc/random-sequence.rst |
 | `make plots` | the datasheet's plots and trim tables (installs matplotlib into `build/venv`) | doc/plots/ |
 
 ## 5 Tools

@@ -14,7 +14,9 @@ No node of the block may pass a rail by more than 0.1 V at any corner, at 0.8 V 
 
 The table below gives the testbench figures on the schematic, with junction areas and estimated wire loads, from
 `signoff sim signoff/dabram.toml sedelay --corner tt,ss,ff,sf,fs --at vdd=0.8,1.32 --at temp=0,70 -j 2`
-(bench/sedelay.sp). The step floor and the step bound apply at 0.8 V only.
+(bench/sedelay.sp). The step floor and the step bound apply at 0.8 V only. The shared contacts were then taken from
+0.34 um to 0.38 um, as in the bitcell, and the same bench rerun at tt and ff at both supplies and temperatures moved
+no delay by more than 0.01 ns and no excursion by more than 0.003 V.
 
 | Corner | Supply | Temp | base_ns | step_min_ns | step_max_ns | over_vdd_v | under_vss_v | standby_na | energy_pj |
 |---|---|---|---|---|---|---|---|---|---|

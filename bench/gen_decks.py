@@ -27,6 +27,9 @@ ACTIVE = [".option method=gear reltol=5e-4 rshunt=1e12"]
 # The trapezoidal method rang on fast nodes at ff and flipped undriven cells in one step, so the
 # function benches take the Gear method, which the solver cross-check holds to the same bits.
 FUNCTION = ACTIVE
+# With 1 ns steps the solver stepped over the delay line's tap edges and the tie cell's slow
+# start, and then stopped; the whole-macro transients hold the step to their 0.1 ns print step.
+TRAN = "tran 0.1n {end:g}n 0 0.1n uic"
 # The solver cross-check runs the function bench under both methods at two tolerances.
 SOLVERS = {f"{method}_{reltol}": [f".option method={method} reltol={reltol} rshunt=1e12"]
            for method in ("trap", "gear") for reltol in ("5e-4", "1e-4")}
@@ -98,7 +101,7 @@ def function(options=FUNCTION, spice="../spice"):
         *[f".save {node}" for node in saves],
         "",
         ".control",
-        f"tran 0.1n {made.end_ns:g}n 0 1n uic",
+        TRAN.format(end=made.end_ns),
         "let half = v(vdd)[0] / 2",
         "let bits_ok = 0",
     ]
@@ -177,7 +180,7 @@ def read_energy():
         ".save v(vdd) i(vdd) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
         "",
         ".control",
-        f"tran 0.1n {made.end_ns:g}n 0 1n uic",
+        TRAN.format(end=made.end_ns),
         f"meas tran charge integ i(vdd) from={start}n to={end}n",
         "let vsup = v(vdd)[0]",
         "let read_energy_pj = -charge * vsup * 1e12",

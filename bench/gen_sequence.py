@@ -7,7 +7,7 @@
 import sys
 from pathlib import Path
 
-from gen_decks import FUNCTION, KEPT_CODE, read_checks, ruled, supplies
+from gen_decks import FUNCTION, KEPT_CODE, TRAN, read_checks, ruled, supplies
 from sequence import BENCH_LENGTH, BENCH_SEED, START, sequence
 from stimulus import BITS, Plan, cell_check, cell_states, instance, latch_states, loads, sources, stored_words
 
@@ -46,7 +46,7 @@ def deck(seed=BENCH_SEED, length=BENCH_LENGTH):
         f"let planned_ns = {made.end_ns:g}",
         "print sequence_seed cycles bits_checked planned_ns",
         "",
-        f"tran 0.1n {made.end_ns:g}n 0 1n uic",
+        TRAN.format(end=made.end_ns),
         "let reached_ns = time[length(time) - 1] * 1e9",
         "print reached_ns",
         "let half = v(vdd)[0] / 2",

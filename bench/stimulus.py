@@ -116,6 +116,9 @@ def latch_states(ctrl, senses=None):
     lines = [f".ic v({ctrl}.{flop}.net5)=0 v({ctrl}.{flop}.net1)={{vdd}} v({ctrl}.{flop}.net2)={{vdd}}"
              f" v({ctrl}.{flop}.net6)={{vdd}} v({ctrl}.{flop}.net4)=0" for flop in flops]
     lines.append(f".ic v({ctrl}.xgate.net1)={{vdd}} v({ctrl}.xgate.int_gate)=0")
+    # The tie cell's own start from zero takes about 16 ns at ss, 0 C, and every flop's reset
+    # input crosses its threshold on the way; its output starts high as in the running macro.
+    lines.append(f".ic v({ctrl}.tie_high)={{vdd}} v({ctrl}.xtie.net2)={{vdd}} v({ctrl}.xtie.net3)=0")
     if senses:
         lines += [f".ic v({senses}{bit}.ql)=0 v({senses}{bit}.qlb)={{vdd}}" for bit in range(BITS)]
     return lines

@@ -1,4 +1,4 @@
-# Undriven latches flipped by the trapezoidal method
+# Undriven cells flipped and whole-macro runs stopped
 
 ## 1 What was seen
 
@@ -10,24 +10,40 @@ moved towards the data then on the write bitlines, and identical cells of one ro
 and 13 of row 5, for example), which no circuit effect explains, because those cells see exactly the same nets as the
 cells beside them that held.
 
-## 2 Cause
+The first runs of the solver cross-check, with the delay line already held within its rails, then stopped with
+"timestep too small" in two places: under the trapezoidal method at tt at 238.9 ns, 8.9 ns after the clock edge of
+the first read, and under the Gear method at ss at 13.9 ns, before the first clock edge. The seeded random sequence
+stopped the same way at fs (1138 ns, Gear).
 
-A 200 ns cut of the same deck (`scripts/spicerun`, ff, schematic) saved the nodes of cell R5C1 and its lines. The cell
-fell from 1.320 V to 0.149 V in one time step, 180.15 ns to 180.31 ns, at the clock edge that starts the write of row
-15, while WWL5 stayed at 0 V and VVDD5 dipped to 1.22 V in the same step. Before that step many nodes, the Q outputs
-and VVDD5 among them, alternated by a few mV from one time point to the next. That alternation is the trapezoidal
-rule ringing on fast nodes once the step grows past their time constant (the deck lets it reach 1 ns), and the
-capacitor currents it carries into the next step move a latch node far enough in one step for the latch to
-regenerate the other way. Nothing in the circuit drives the cell.
+## 2 Causes
 
-The same 200 ns cut held every cell under the Gear method at reltol 5e-4 (367 s of CPU) and under the trapezoidal
-method with the step held to 0.1 ns (318 s), against 262 s for the run that flipped.
+A 200 ns cut of the function deck (`scripts/spicerun`, ff, schematic) saved the nodes of cell R5C1 and its lines. The
+cell fell from 1.320 V to 0.149 V in one time step, 180.15 ns to 180.31 ns, at the clock edge that starts the write of
+row 15, while WWL5 stayed at 0 V and VVDD5 dipped to 1.22 V in the same step. Before that step many nodes, the Q
+outputs and VVDD5 among them, alternated by a few mV from one time point to the next. That alternation is the
+trapezoidal rule ringing on fast nodes once the step grows past their time constant, and the capacitor currents it
+carries into the next step moved a latch node far enough in one step for the latch to regenerate the other way.
+Nothing in the circuit drives the cell.
 
-## 3 Fix
+The decks allowed steps of 1 ns, ten times their 0.1 ns print step and ten times the limit that ngspice would set by
+itself. Every node saved in the 2.5 ns before the stop at tt shows the solver taking 0.7 ns to 1 ns steps across the
+delay line's first step stage, so that XS1 fell from 0.49 V to 0.03 V and tap T1 rose from 0 V to 0.68 V within a
+single step, after which no shorter step converged. Before the stop at ss the kit's tie-high cell, started from 0 V by
+`uic`, was still rising (0.41 V at 11.9 ns, 0.62 V at 13.9 ns, settled only at 16 ns), because its diode-connected
+reference sits near threshold at ss and 0 C. Every flop's reset input crossed its threshold on the way, and the
+eight identical data flops moved together across 1 ns steps until the solver stopped. The bench's flops already start
+from `.ic` in their cleared state, but the tie cell that holds their reset off did not.
 
-The fault lies in the deck's integration, not in the circuit, so it is mended there. The Gear method damps the fast
-modes that the trapezoidal rule leaves ringing. It had been set aside for the function bench because it stopped with
-"timestep too small" at tt on the delay line's tap-to-SAE edge, where the step nodes then rose above VDD. With the
-delay line held within its rails, the solver cross-check (`make solver-check`, doc/solver-check.rst) runs the function
-bench under both methods at reltol 5e-4 and 1e-4 at every corner, and the CI benches use the setting that it shows
-to be safe.
+## 3 Fixes
+
+The faults lie in the decks, not in the circuit, so they are mended there. The whole-macro transients (function,
+read energy, the random sequence) hold the step to 0.1 ns, and every bench that starts the control from `uic` starts
+the tie cell's output high with the flops (bench/stimulus.py). The same cuts run again with these settings held every
+cell, and ran through the stop points at tt (trapezoidal) and at ss (Gear). The function benches use the Gear method,
+which damps the fast modes that the trapezoidal rule leaves ringing. The solver cross-check (`make solver-check`,
+doc/solver-check.rst) runs the function bench under both methods at reltol 5e-4 and 1e-4 at every corner, and the
+CI benches use the setting that it shows to be safe.
+
+The 1 ns step had been chosen to save CPU time. The smaller step costs about a fifth more on the function bench (the
+200 ns cut at ff took 262 s of CPU time at 1 ns and 318 s at 0.1 ns under the trapezoidal method, 367 s under Gear
+at 1 ns).

@@ -199,7 +199,7 @@ def decision_deck(header, netlist, temp, trip_v, tolerance=TOLERANCES[0]):
     lines += [
         "* output latch starts at 1, opposite to the 0 read",
         ".ic v(xsense.ql)={vdd} v(xsense.qlb)=0",
-        f".option method=gear {tolerance}",
+        f".option method=gear klu {tolerance}",
         ".save v(rbl) v(sae) v(q)",
         ".control",
         "* a try counts only where Q has resolved, not where it hangs near the middle",
@@ -318,7 +318,7 @@ def deck(header, netlist, codes, temp, tolerance=TOLERANCES[0], trip=False, trip
             f"SPROBE rbl{ZERO_COLUMN} probe_src probe_on 0 probe_switch",
             "VPROBEC probe_on 0 1",
             ".model probe_switch sw vt=0.5 vh=0.1 ron=10 roff=1e15",
-            f".option method=gear {tolerance}",
+            f".option method=gear klu {tolerance}",
             ".control",
             "let vdd = vddc",
             "let sweep_high = 0.75 * vdd",
@@ -333,7 +333,7 @@ def deck(header, netlist, codes, temp, tolerance=TOLERANCES[0], trip=False, trip
 
     second = edges[1]
     lines += [
-        f".option method=gear {tolerance}",
+        f".option method=gear klu {tolerance}",
         f".save v(vdd) v(clk) v(sae) v(preb) v(rwl{ROW}) v(rbl{ZERO_COLUMN}) v(q{ZERO_COLUMN}) v(q{ONE_COLUMN})",
         f".save v(xsense{ZERO_COLUMN}.s) v(xsense{ZERO_COLUMN}.sb)",
         ".control",

@@ -77,7 +77,7 @@ def control(header, netlist):
     lines += [f".ic v(xsense{bit}.ql)={{vdd}} v(xsense{bit}.qlb)=0" for bit in range(BITS)]
     write, read = WRITE_EDGE_NS, READ_EDGE_NS
     lines += [
-        ".option method=gear reltol=5e-4 rshunt=1e12",
+        ".option method=gear reltol=5e-4 rshunt=1e12 klu",
         f".save v(clk) v(rwlen) v(rwl{ROW}) i(VDD)",
         ".control",
         f"tran 0.05n {END_NS}n 0 20n uic",
@@ -170,7 +170,7 @@ def column(header, netlist):
     lines += [f".ic v(xc{cell}.q)={{vdd}} v(xc{cell}.qb)=0" for cell in range(1, 16)]
     lines += [".ic v(xsense.ql)=0 v(xsense.qlb)={vdd}"]
     lines += [
-        ".option method=gear reltol=5e-4 rshunt=1e12",
+        ".option method=gear reltol=5e-4 rshunt=1e12 klu",
         ".save v(q) v(xc0.q) i(VDD) i(VDDA)",
         ".control",
         "tran 0.05n 1000n 0 5n uic",

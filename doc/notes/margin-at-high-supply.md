@@ -6,3 +6,9 @@ it read correctly at all ten points, but the margin past the trip was 1.77 ns at
 drawn latch needs SAE 0.12 ns after the trip at ff, 0.8 V, so no row is missed. Nothing was changed. The datasheet
 states the smaller margin at 1.32 V, and a longer step at high supply is the place to start if a part must keep
 2 ns there.
+
+The trim bench now also gives the margin past the deciding latch's own decision, the earliest SAE at which that
+latch still reads the 0 on its column. `make trim-hold` on commit 079438a (doc/trim-hold.rst) gave 1.77 ns past the
+trip and 1.80 ns past the decision at ff, 1.32 V, 0 C: at 1.32 V the latch decides about 0.03 ns before RBL reaches
+its DC trip, so the margin at the top supply is not overstated. At 0.8 V the latch needs up to 1.04 ns past the
+trip (ss, 0 C), and the least margin past the decision there is 3.83 ns (ff, 0 C).

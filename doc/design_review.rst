@@ -256,7 +256,8 @@ The table below lists every case of the reviews.
 3 Recorded runs
 ===============
 
-The runs below were made on the schematic netlists.
+The runs below were made on the schematic netlists up to L8, and from D1 on with the drawn leaves extracted and
+the decoder, delay line and control as schematics unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -340,3 +341,24 @@ The runs below were made on the schematic netlists.
    * - L8
      - Clean-clone ``make check`` of commit 4458bd5
      - 195 CPU-minutes and 49 minutes of wall time on 8 cores.
+   * - D1
+     - ``signoff sim signoff/dabram.toml function --corner ff --schematic``
+       at code 001, trapezoidal method, 1 ns steps (before the fix)
+     - 120 of 128 bits and 52 of 256 cells wrong at the end; the causes and
+       the cuts that found them are in
+       doc/notes/latch-flips-under-trap.md.
+   * - D1, D2, D3, D14
+     - Clean-clone sign-off run of commit ec39e66 (Gear method, 0.1 ns
+       steps, KLU, code 001)
+     - function 128 of 128 bits and function_cells 0 at every corner; the
+       delay line's inner nodes at most 0.074 V above VDD and 0.071 V below
+       VSS over five corners, 0.8 V and 1.32 V, 0 C and 70 C; shortest step
+       2.84 ns; rowdec_decode 768 at every corner; read energy 0.941 pJ and
+       standby 19.78 nA at code 001.
+   * - D13
+     - ``make trim-hold`` on commit 079438a
+     - Kept code read at 20 of 20 points; least margin past the latch's
+       decision 3.83 ns at 0.8 V (ff, 0 C) and 1.80 ns at 1.32 V (ff, 0 C).
+   * - D16
+     - Clean-clone ``make check`` of commit ec39e66
+     - 172 CPU-minutes and 28 minutes of wall time on 8 cores.

@@ -55,33 +55,39 @@ given by the sign-off run below.
 
 ## 2 Results
 
-The figures below come from the sign-off run that `make check` made on a clean clone of commit 434da76 (`signoff run`
-on every configuration in `signoff/`), with the drawn bitcell, sense column and write driver extracted and the
-decoder, delay line and control as schematics. The models configuration dabram ended SIGNOFF PASS, and so did
-dabram_bitcell, dabram_core and dabram_wdrv. dabram_sense ended SIGNOFF OPEN with only its pending row sae_to_q.
+The figures below come from the sign-off run that `make check` made on a clean clone of commit ec39e66 (`signoff run`
+on every configuration in `signoff/`). "Mixed" marks runs of the drawn bitcell, sense column and write driver
+extracted together with the decoder, delay line and control as schematics. The models configuration dabram ended
+SIGNOFF PASS on all 24 rows and all four planted faults, and so did dabram_bitcell, dabram_core and dabram_wdrv.
+dabram_sense ended SIGNOFF OPEN with only its pending row sae_to_q. Every whole-macro bench runs at trim code 001,
+the code that the trim search keeps at every corner.
 
 | Row | Figure | Limit | Result | Where | From |
 |---|---|---|---|---|---|
-| function_tt | whole macro, bits read back right | 128 | 128 | tt | extracted leaves |
-| function | the same at every corner | 128 | 128 at all five | all | extracted leaves |
-| read_access | read access at 0.8 V after trim, code held from 27 C | 20 ns max | 14.83 ns | ss, 0 C | extracted leaves |
-| sense_margin | SAE past the RBL trip after trim | 2 ns min | 4.02 ns | ff at 0.8 V, 0 C | extracted leaves |
-| sense_margin_pretrim | the same at code 011 (printed) | none | 9.92 ns | ff at 0.8 V, 0 C | extracted leaves |
-| read_access_0v7 | read access at 0.7 V (stretch) | 40 ns max | 16.14 ns | tt | extracted leaves |
+| function_tt | whole macro, bits read back right | 128 | 128 | tt | mixed |
+| function | the same at every corner | 128 | 128 at all five | all | mixed |
+| function_cells | cells of all 256 holding a wrong value at the end of the function run | 0 | 0 at all five | all | mixed |
+| read_access | read access at 0.8 V after trim, code held from 27 C | 20 ns max | 15.34 ns | ss, 0 C | mixed |
+| sense_margin | SAE past the RBL trip after trim | 2 ns min | 3.99 ns | ff at 0.8 V, 0 C | mixed |
+| sense_margin_decision | SAE past the deciding latch's own earliest decision (printed) | none | 3.83 ns | ff at 0.8 V, 0 C | mixed |
+| sense_margin_pretrim | the same as sense_margin at code 011 (printed) | none | 9.59 ns | ff at 0.8 V, 0 C | mixed |
+| read_access_0v7 | read access at 0.7 V (stretch) | 40 ns max | 16.42 ns | tt | mixed |
 | hold_snm | hold SNM at 0.8 V, mean - 3 sigma of 30 | 80 mV min | 288.7 mV | fs | drawn cell (DC) |
 | hold_snm_0v6 | hold SNM at 0.6 V, 70 C (stretch) | 40 mV min | 221.5 mV | ff | drawn cell (DC) |
-| write_time | row write with VVDD floating, mean + 3 sigma of 30 | 10 ns max | 0.79 ns | sf, 0 C | extracted leaves |
+| write_time | row write with VVDD floating, mean + 3 sigma of 30 | 10 ns max | 0.79 ns | sf, 0 C | mixed |
 | write_margin | WBL level that flips a stored 1 (rating) | none | 128.6 mV, 194.6 mV at tt | lowest of five corners | drawn cell (DC) |
-| standby_current | clock stopped, worse data polarity | 40 nA max | 19.48 nA | tt | extracted leaves |
-| read_energy | 16 bitlines discharge, 16 outputs toggle | 1 pJ max | 0.966 pJ | tt | extracted leaves |
+| standby_current | clock stopped, worse data polarity | 40 nA max | 19.78 nA | tt | mixed |
+| read_energy | 16 bitlines discharge, 16 outputs toggle | 1 pJ max | 0.941 pJ | tt | mixed |
 | bitcell_area | drawn cell (printed) | none | 14.52 um2 | | layout |
 | rowdec_decode | only the addressed RWL, WWL and header respond | 768 | 768 | every corner | schematic |
-| sedelay_step_floor | shortest trim step at 0.8 V | 2.6 ns min | 2.93 ns | ff, 0 C | schematic |
+| sedelay_step_floor | shortest trim step at 0.8 V | 2.6 ns min | 2.84 ns | ff, 0 C | schematic |
+| sedelay_over_vdd | highest inner node of the delay line above VDD, 0.8 V and 1.32 V | 0.1 V max | 0.074 V | ss at 0.8 V, 0 C | schematic |
+| sedelay_under_vss | lowest inner node of the delay line below VSS, 0.8 V and 1.32 V | 0.1 V max | 0.071 V | fs at 1.32 V, 0 C | schematic |
 | column_spread | sigma of RWL to the earliest deciding SAE, 30 samples | 0.49 ns max | 0.117 ns | ff at 0.8 V, 0 C | extracted leaves |
-| preb_lead | PREB at 50 % ahead of RWL15 at 50 % | 0 ns min | 0.75 ns | ff at 0.8 V, 70 C | extracted leaves |
+| preb_lead | PREB at 50 % ahead of RWL15 at 50 % | 0 ns min | 0.75 ns | ff at 0.8 V, 70 C | mixed |
 | kit_rules_lu_b | farthest N+ point from a substrate tie | 20 um max | 4.56 um | core | layout |
 | kit_rules_wide_space | lines closer than the wide-line rule | 0 | 0 | core | layout |
-| model_agreement | model access against the transistors' after each trims itself | 15 % max | 3.08 % | ff, 70 C | model and extracted leaves |
+| model_agreement | model access against the transistors' after each trims itself | 15 % max | 3.85 % | sf | model and mixed |
 | bist_bench | self-test against the model and six faulty memories | 0 failures | 0 | | model, Icarus |
 | bist_reset | wrapper outputs unknown after a two-cycle reset | 0 | 0 | | model, Icarus |
 | bist_setup_slack | routed self-test logic, 10 ns clock, 5 % derate | 0 ns min | 2.44 ns | slow Liberty corner | OpenROAD flow |
@@ -100,18 +106,22 @@ The drawn leaves have their own configurations. Each shows zero DRC errors and a
 
 All four planted faults are caught: the decoder's predecode slip by rowdec_decode (762 of 768 lines), the layout's
 wide-line slip by kit_rules_wide_space (240 places), the delay line's short step load by sedelay_step_floor
-(1.43 ns at ff, 0 C, and 9 of its 10 points below 2.6 ns), which moves every model delay from code 011 up, and the
-self-test's swapped descending elements by bist_bench (the coupling double then passes). The kit's own DRC deck does
-not flag two wide lines too close (doc/notes/kit-drc-gaps.md), so the project's rule script is what catches the
-layout slip.
+(0.70 ns at ff, 70 C, and all 10 of its points below 2.6 ns), which moves every model delay from code 011 up, and the
+self-test's swapped descending elements by bist_bench. The kit's own DRC deck does not flag two wide lines too close
+(doc/notes/kit-drc-gaps.md), which the project's rule script measures.
 
-The trim search keeps code 001 at every corner, because code 000 fires past the drawn latch's decision. Standby
-splits as follows at tt with ones written last: control 7.68 nA, decoder 3.42 nA, array 3.29 nA, delay line 1.46 nA,
-sense and write columns 3.62 nA (18.49 nA with zeros written last). Read energy is within 3.4 % of its limit since
-the leaves were drawn, because every read bitline now carries about 19 fF against the 3.2 fF estimated, and the
-delay line's pulse takes about 0.3 pJ. The crossings of the operating ranges, the trim search under mismatch (30 of
-30 samples, kept margin 3.645 ns at worst) and the production code held over temperature and supply (20 of 20 points
-read) are recorded in doc/crossings.rst, doc/trim-mismatch.rst and doc/trim-hold.rst.
+Code 000 already reads correctly at every corner, so the trim search keeps code 001, the first correct code plus its
+guard step. Standby splits as follows at tt with ones written last: control 7.68 nA, decoder 3.43 nA, array 3.29 nA,
+delay line 1.75 nA, sense and write columns 3.62 nA (18.79 nA with zeros written last). Read energy at code 001 is
+0.941 pJ, because every read bitline carries about 19 fF of drawn wire against the 3.2 fF estimated, and the delay
+line's pulse takes about 0.3 pJ. No inner node of the delay line passes a rail by more than 0.1 V at either supply
+(doc/notes/sedelay-design.md). The margin past the latch's own decision is 1.80 ns at ff, 1.32 V, 0 C with the 0.8 V
+code, 0.03 ns more than the margin past the trip, because at 1.32 V the latch decides just before RBL reaches its DC
+trip (doc/trim-hold.rst). The crossings of the operating ranges, the trim search under mismatch (30 of 30 samples,
+kept margin 3.645 ns at worst) and the production code held over temperature and supply (20 of 20 points read) are
+recorded in doc/crossings.rst, doc/trim-mismatch.rst and doc/trim-hold.rst. The crossings and the trim search under
+mismatch were recorded before the delay line, the junction areas and the kept code of the whole-macro benches changed
+and have not been run again.
 
 ## 3 Model and self-test
 
@@ -184,17 +194,20 @@ CORNER=tt`. Longer runs are kept out of CI and recorded in `doc/`:
 
 ## 6 Bench CPU time
 
-The clean-clone `make check` above printed 9,627 s of user and 52 s of system CPU time (161 CPU-minutes) and
-1,917 s of wall time on this machine's 8 cores, shared with other simulations, which is about 81 minutes on 2 cores
-before sharing. The runs below were timed with `/usr/bin/time` on `signoff sim` and are given as user CPU time.
+The clean-clone `make check` above printed 10,274 s of user and 62 s of system CPU time (172 CPU-minutes) and
+1,672 s of wall time on this machine's 8 cores, shared with the solver cross-check and the random sequence running at
+a lower priority, which is about 86 minutes on 2 cores before sharing. The function, write and sedelay rows below were
+read from that run's simulator processes, sampled every 15 s, so they are lower bounds. The other rows were timed
+earlier with `/usr/bin/time` on `signoff sim`, before the macro decks moved to the KLU solver, and are given as user
+CPU time.
 
 | Bench | Circuit | Runs | CPU time |
 |---|---|---|---|
-| function | whole macro, 12 cycles and a 100 ns pause, trapezoidal method | five corners | 38.5 min |
+| function | whole macro, 12 cycles and a 100 ns pause, Gear method, 0.1 ns steps, KLU | five corners | 58 min |
 | trim | worst columns and accessed row, decoder, delay line, control | 11 points | about 4 min a point |
 | column | one read column, trip by DC sweep, 9 transients | 30 samples at ff | 10.0 min |
 | write | one row, one column, decoder, control; RBL tied to VDD | 60 samples | about 20 s a sample |
-| sedelay | delay line, eight codes | 10 points | about 25 s a point |
+| sedelay | delay line, eight codes | 20 points (0.8 V and 1.32 V) | about 21 s a point |
 | model | control, delay line, sense and column block runs, the model's trim in Icarus, the transistors' trim search | five corners | 17.1 min |
 | bist_flow | self-test logic through the OpenROAD flow on 2 cores | one run | 1.4 min (85 s user, 10 s system) |
 | slowdown | kit-cell path at two points | one run at ss | 23 s |

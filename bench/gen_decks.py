@@ -76,6 +76,29 @@ def read_checks(made):
 # ----------------------------------------------------------------------------
 # function
 # ----------------------------------------------------------------------------
+def macro_circuit(made, start, starting, options, saves, spice="../spice"):
+    """The whole macro on its pins with the plan's stimulus, the cells at their starting words
+    and the flops cleared, then the solver options and the saved nodes."""
+    return [
+        f".include {spice}/dabram.spice",
+        ".param vdd=0.8",
+        *ruled("supply, pins through 2 kOhm, 10 fF on each Q"),
+        *supplies(),
+        *sources(made),
+        instance("XDUT"),
+        *loads(),
+        *ruled(starting),
+        *cell_states("xdut.xcore.xarray", start),
+        *ruled("flops cleared, output latches set"),
+        *latch_states("xdut.xcore.xctrl", "xdut.xcore.xsense"),
+        "",
+        *options,
+        ".save v(vdd) v(clk) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
+        *[f".save {node}" for node in saves],
+        "",
+    ]
+
+
 def function(options=FUNCTION, spice="../spice"):
     cycles = [Cycle("write", row, word) for row, word in PATTERN.items()]
     cycles += [Cycle("read", row, expect=word) for row, word in PATTERN.items()]
@@ -86,22 +109,7 @@ def function(options=FUNCTION, spice="../spice"):
     lines = [
         "* dabram function: write four rows, read them, stop the clock, read again",
         GENERATED,
-        f".include {spice}/dabram.spice",
-        ".param vdd=0.8",
-        *ruled("supply, pins through 2 kOhm, 10 fF on each Q"),
-        *supplies(),
-        *sources(made),
-        instance("XDUT"),
-        *loads(),
-        *ruled("cells start opposite to what is written, the rest at 3333"),
-        *cell_states("xdut.xcore.xarray", start),
-        *ruled("flops cleared, output latches set"),
-        *latch_states("xdut.xcore.xctrl", "xdut.xcore.xsense"),
-        "",
-        *options,
-        ".save v(vdd) v(clk) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
-        *[f".save {node}" for node in saves],
-        "",
+        *macro_circuit(made, start, "cells start opposite to what is written, the rest at 3333", options, saves, spice),
         ".control",
         TRAN.format(end=made.end_ns),
         "let half = v(vdd)[0] / 2",

@@ -37,7 +37,7 @@ def adapted(path, header, netlist):
 
 
 def without_lead(text):
-    """The sense deck with its lead bisection cut to no step and the lead left unprinted: the
+    """The sense deck with its bisection of the latch lead cut to no step and lead_ns left unprinted: the
     model takes SAE to Q and the two reads from it, and the eight bisection runs cost about 20 s."""
     lines = text.split("\n")
     steps = [index for index, line in enumerate(lines) if line.strip() == "repeat 8"]

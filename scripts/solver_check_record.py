@@ -101,7 +101,7 @@ def table(found, commit):
         "   :header-rows: 1",
         "",
         "   * - Corner",
-        *[f"     - {setting.replace('_', ' ')} bits, cells" for setting in SETTINGS],
+        *[f"     - {setting.replace('_', ' at reltol ').replace('e4', 'e-4')}: bits, cells" for setting in SETTINGS],
     ]
     for corner in CORNERS:
         lines.append(f"   * - {corner}")

@@ -355,6 +355,10 @@ the decoder, delay line and control as schematics unless a row says otherwise.
        VSS over five corners, 0.8 V and 1.32 V, 0 C and 70 C; shortest step
        2.84 ns; rowdec_decode 768 at every corner; read energy 0.941 pJ and
        standby 19.78 nA at code 001.
+   * - D1
+     - ``make solver-check`` on commit 16eb0fc
+     - All 20 runs (trapezoidal and Gear, reltol 5e-4 and 1e-4, five
+       corners) read the same 128 bits, and no cell flipped.
    * - D13
      - ``make trim-hold`` on commit 079438a
      - Kept code read at 20 of 20 points; least margin past the latch's

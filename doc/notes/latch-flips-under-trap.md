@@ -41,8 +41,9 @@ read energy, the random sequence) hold the step to 0.1 ns, and every bench that 
 the tie cell's output high with the flops (bench/stimulus.py). The same cuts run again with these settings held every
 cell, and ran through the stop points at tt (trapezoidal) and at ss (Gear). The function benches use the Gear method,
 which damps the fast modes that the trapezoidal rule leaves ringing. The solver cross-check (`make solver-check`,
-doc/solver-check.rst) runs the function bench under both methods at reltol 5e-4 and 1e-4 at every corner, and the
-CI benches use the setting that it shows to be safe.
+doc/solver-check.rst, commit 16eb0fc) ran the function bench under both methods at reltol 5e-4 and 1e-4 at every
+corner, and all 20 runs read the same 128 bits with no cell flipped, so the CI benches keep the Gear method at
+reltol 5e-4.
 
 The 1 ns step had been chosen to save CPU time. The smaller step costs about a fifth more on the function bench (the
 200 ns cut at ff took 262 s of CPU time at 1 ns and 318 s at 0.1 ns under the trapezoidal method, 367 s under Gear

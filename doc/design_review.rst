@@ -359,6 +359,10 @@ the decoder, delay line and control as schematics unless a row says otherwise.
      - ``make solver-check`` on commit 16eb0fc
      - All 20 runs (trapezoidal and Gear, reltol 5e-4 and 1e-4, five
        corners) read the same 128 bits, and no cell flipped.
+   * - D2
+     - ``make random-sequence`` (seed 2718, 48 cycles, code 001)
+     - 416 of 416 bits read right and no cell flipped at all five corners
+       (doc/random-sequence.rst).
    * - D13
      - ``make trim-hold`` on commit 079438a
      - Kept code read at 20 of 20 points; least margin past the latch's

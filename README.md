@@ -119,7 +119,9 @@ line's pulse takes about 0.3 pJ. No inner node of the delay line passes a rail b
 code, 0.03 ns more than the margin past the trip, because at 1.32 V the latch decides just before RBL reaches its DC
 trip (doc/trim-hold.rst). The crossings of the operating ranges, the trim search under mismatch (30 of 30 samples,
 kept margin 3.645 ns at worst) and the production code held over temperature and supply (20 of 20 points read) are
-recorded in doc/crossings.rst, doc/trim-mismatch.rst and doc/trim-hold.rst. The crossings and the trim search under
+recorded in doc/crossings.rst, doc/trim-mismatch.rst and doc/trim-hold.rst. The function bench under both integration methods at
+two tolerances read the same 128 bits with no cell flipped in all 20 runs (doc/solver-check.rst), and a seeded
+random sequence of 48 cycles read all 416 bits right with no cell flipped at every corner (doc/random-sequence.rst). The crossings and the trim search under
 mismatch were recorded before the delay line, the junction areas and the kept code of the whole-macro benches changed
 and have not been run again.
 

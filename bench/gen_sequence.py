@@ -7,11 +7,10 @@
 import sys
 from pathlib import Path
 
-from gen_decks import FUNCTION, KEPT_CODE, TRAN, macro_circuit, read_checks
+from gen_decks import ARRAY, FUNCTION, KEPT_CODE, TRAN, macro_circuit, read_checks
 from sequence import BENCH_LENGTH, BENCH_SEED, START, sequence
 from stimulus import BITS, Plan, cell_check, stored_words
 
-ARRAY = "xdut.xcore.xarray"
 
 
 def deck(seed=BENCH_SEED, length=BENCH_LENGTH):

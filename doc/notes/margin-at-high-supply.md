@@ -12,3 +12,8 @@ latch still reads the 0 on its column. `make trim-hold` on commit 079438a (doc/t
 trip and 1.80 ns past the decision at ff, 1.32 V, 0 C: at 1.32 V the latch decides about 0.03 ns before RBL reaches
 its DC trip, so the margin at the top supply is not overstated. At 0.8 V the latch needs up to 1.04 ns past the
 trip (ss, 0 C), and the least margin past the decision there is 3.83 ns (ff, 0 C).
+
+The first decision run bisected SAE only up to 4 ns past the trip and judged the read 3.9 ns after each try. At ss,
+0.7 V, 0 C the latch had not resolved Q within that window, so no try passed and the trim bench stopped. The window
+now reaches 6 ns past the trip and each try is judged 7.9 ns after SAE; the same point then gave 8.37 ns past the
+decision (`signoff sim signoff/dabram.toml trim --corner ss --at vdd=0.7 --at temp=0`).

@@ -13,7 +13,7 @@ JOBS    ?= 3
 GENERATED := spice/dabram_array.spice spice/dabram.spice \
              bench/function.sp bench/standby.sp bench/read_energy.sp bench/write.sp
 
-.PHONY: all run sim blocks check test signoff clean crossings trim-mismatch trim-hold pin-timing plots solver-check random-sequence
+.PHONY: all run sim blocks check test signoff clean crossings trim-mismatch trim-hold pin-timing plots solver-check random-sequence cap-corner
 
 all: $(VENV)/.done $(GENERATED) layout
 
@@ -100,6 +100,22 @@ random-sequence: all
 	signoff sim records/random_sequence.toml sequence --corner tt,ss,ff,sf,fs -j 5 \
 	  --out build/random-sequence | tee build/random-sequence.log
 	$(PYTHON) scripts/sequence_record.py build/random-sequence/spec
+
+# Magic's capacitors are fixed at every corner, so the drawn leaves are scaled
+# by cap_cpara (1.1 at cap_wcs, 0.9 at cap_bcs) and run at ss and ff
+cap-corner: all
+	for leaf in bitcell sense wdrv; do \
+	  signoff extract signoff/dabram_$$leaf.toml dabram_$$leaf --out build/cap-corner/extract-$$leaf \
+	    --to build/cap-corner/extracted || exit 1; \
+	  $(PYTHON) scripts/scale_caps.py build/cap-corner/extracted/dabram_$$leaf.spice 1.1 \
+	    build/cap-corner/wcs/dabram_$$leaf.spice || exit 1; \
+	  $(PYTHON) scripts/scale_caps.py build/cap-corner/extracted/dabram_$$leaf.spice 0.9 \
+	    build/cap-corner/bcs/dabram_$$leaf.spice || exit 1; done
+	signoff sim records/cap_corner_wcs.toml trim column write sense wdrv --corner ss -j $(JOBS) \
+	  --out build/cap-corner/ss | tee build/cap-corner/ss.log
+	signoff sim records/cap_corner_bcs.toml trim column write sense wdrv --corner ff -j $(JOBS) \
+	  --out build/cap-corner/ff | tee build/cap-corner/ff.log
+	$(PYTHON) scripts/cap_corner_record.py build/cap-corner
 
 # ---------------------------------------------------------------- datasheet plots
 plots: all $(VENV)/.plots

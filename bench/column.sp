@@ -46,7 +46,7 @@ XC15 wbl wblb rbl wwl rwloff vdd vdd vss dabram_bitcell
 * the other 15 cells of the accessed row
 CRWL   rwl 0 21f
 
-XSENSE rbl preb sae q vdd vss dabram_sense
+XSENSE rbl wbl wblb preb sae q vdd vss dabram_sense
 CQ     q 0 10f
 * output latch starts at 1, opposite to the value read
 .ic v(xsense.ql)=0 v(xsense.qlb)={vdd}

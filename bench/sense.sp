@@ -55,7 +55,7 @@ XC15 wbl wblb rbl wwl rwloff vdd vdd vss dabram_bitcell
 .ic v(xc14.q)={(1-state)*vdd} v(xc14.qb)={state*vdd}
 .ic v(xc15.q)={(1-state)*vdd} v(xc15.qb)={state*vdd}
 
-XSENSE rbl preb sae q vdd vss dabram_sense
+XSENSE rbl wbl wblb preb sae q vdd vss dabram_sense
 CQ     q 0 10f
 * output latch starts opposite to the value read
 .ic v(xsense.ql)={(1-state)*vdd} v(xsense.qlb)={state*vdd}
@@ -78,7 +78,7 @@ RSAE saes sae  2k
 * SAE low, precharge on, RBL forced
 VDDT  vddt 0 {vdd}
 VRBLT rblt 0 {vdd}
-XTRIP rblt vss vss qt vddt vss dabram_sense
+XTRIP rblt vss vss vss vss qt vddt vss dabram_sense
 CQT   qt 0 10f
 .nodeset v(xtrip.ql)={vdd} v(xtrip.qlb)=0
 

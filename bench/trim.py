@@ -134,7 +134,7 @@ def read_path():
         "CPREB preb 0 2f",
     ]
     for bit in range(BITS):
-        lines += [f"XSENSE{bit} rbl{bit} preb sae q{bit} vdd vss dabram_sense", f"CQ{bit} q{bit} 0 10f",
+        lines += [f"XSENSE{bit} rbl{bit} wbl{bit} wblb{bit} preb sae q{bit} vdd vss dabram_sense", f"CQ{bit} q{bit} 0 10f",
                   f"XWDRV{bit} dq{bit} wbl{bit} wblb{bit} vdd vss dabram_wdrv"]
     return lines
 
@@ -155,7 +155,7 @@ def trip_deck(header, netlist, temp):
         "VSS vss 0 0",
         "VRAMP ramp 0 0",
         "BRBL rbl 0 v = v(ramp) * v(vdd)",
-        "XSENSE rbl vdd vss q vdd vss dabram_sense",
+        "XSENSE rbl vss vss vdd vss q vdd vss dabram_sense",
         "CQ q 0 10f",
         ".control",
         "dc VRAMP 0 1 0.001",
@@ -189,7 +189,7 @@ def decision_deck(header, netlist, temp, trip_v, tolerance=TOLERANCES[0]):
         "VSAE sae_src 0 pwl(0 0 {tsae-0.25n} 0 {tsae+0.25n} {vdd})",
         *[f"R{name} {name}_src {name} 2k" for name in ("preb", "rwl", "sae")],
         "CRWL rwl 0 33f",
-        "XSENSE rbl preb sae q vdd vss dabram_sense",
+        "XSENSE rbl wbl wblb preb sae q vdd vss dabram_sense",
         "CQ q 0 10f",
     ]
     for cell in range(16):

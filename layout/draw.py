@@ -73,122 +73,147 @@ def label(cell, name, text, x, y):
 
 
 # ---------------------------------------------------------------- bitcell
-# Rows from the bottom: VSS rail, RWL contacts, NMOS row, WWL and QB
-# contacts, cross-couple row, PMOS row, VDD rail. The cell abuts its
-# mirror images on every side.
-CELL_W, CELL_H = 4910, 2870
-TALL = (210, 430)
+# The latch is mirrored about LATCH_C. The read stack runs VSS, RF, RD, RA
+# and ends in the RBL contact, so RBL lies 0.6 um from every other Metal2
+# line. VSS rails on Metal2 at both side edges and on Metal3 at both
+# horizontal edges are the only lines that face a neighbouring cell.
+CELL_W, CELL_H = 5615, 2480
+LATCH_X = 465
+LATCH_C = LATCH_X + 1230
+ROW_A, ROW_B = 1050, 1530
+READ_X, READ_Y = 3135, 775
+PMOS_Y = 1820
+TRACK_Y = {"RWL": 490, "WWL": 1160, "VVDD": 2070}
+BITLINE_X = {"WBL": 410, "WBLB": 2980, "RBL": 4815}
+ACROSS, UPRIGHT, TALL = (290, 210), (210, 290), (210, 430)
+
+
+def mirror_x(x):
+    return 2 * LATCH_C - x
 
 
 def draw_bitcell():
     cell = layout.create_cell("dabram_bitcell")
-    w, h = CELL_W, CELL_H
+    w, h, x0 = CELL_W, CELL_H, LATCH_X
 
-    # devices
-    place(cell, "nmos", "0.26u", 350, 820)     # WA_L
-    place(cell, "nmos", "0.36u", 920, 790)     # PD_L
-    place(cell, "nmos", "0.36u", 1430, 790)    # PD_R
-    place(cell, "nmos", "0.26u", 1940, 820)    # WA_R
-    place(cell, "nmos", "0.3u", 3230, 820)     # RA
-    place(cell, "nmos", "0.3u", 3740, 820)     # RD
-    place(cell, "nmos", "0.3u", 4250, 820)     # RF
-    place(cell, "pmos", "0.15u", 860, 2110)    # PU_L
-    place(cell, "pmos", "0.15u", 1430, 2110)   # PU_R
-    place(cell, "pmos", "0.15u", 3710, 2110)   # RK
+    # latch devices, one diffusion from WBL to WBLB
+    place(cell, "nmos", "0.26u", x0, 410)               # WA_L
+    place(cell, "nmos", "0.36u", x0 + 570, 380)         # PD_L
+    place(cell, "nmos", "0.36u", x0 + 1080, 380)        # PD_R
+    place(cell, "nmos", "0.26u", x0 + 1590, 410)        # WA_R
+    place(cell, "pmos", "0.15u", x0 + 510, PMOS_Y)      # PU_L
+    place(cell, "pmos", "0.15u", x0 + 1080, PMOS_Y)     # PU_R
 
-    # wells and ties
-    box(cell, "nwell", 0, 1600, w, h)
-    box(cell, "activ", 2730, 190, 3270, 580)
-    box(cell, "psd", 2700, 160, 3300, 610)
-    contact(cell, 3000, 385)
-    box(cell, "metal1", 2920, 0, 3080, 515)
-    box(cell, "activ", 2600, 2110, 3010, 2410)
-    contact(cell, 2805, 2260)
-    box(cell, "metal1", 2725, 2130, 2885, h)
+    # read stack and keeper
+    place(cell, "nmos", "0.3u", READ_X, READ_Y)         # RF
+    place(cell, "nmos", "0.3u", READ_X + 510, READ_Y)   # RD
+    place(cell, "nmos", "0.3u", READ_X + 1020, READ_Y)  # RA
+    place(cell, "pmos", "0.15u", READ_X + 480, PMOS_Y)  # RK
 
-    # supply rails, half of each in this cell
-    box(cell, "metal1", 0, 0, w, 160)
-    box(cell, "metal1", 0, h - 160, w, h)
-    box(cell, "metal1", 1500, 0, 1660, 900)
-    box(cell, "metal1", 4830, 0, 4990, 900)
-    box(cell, "metal1", 4350, 2140, 4510, h)
-    box(cell, "psd", 4700, 1885, w, 2635)
+    # ties on the left edge, shared with the mirrored column
+    box(cell, "activ", -150, 370, 150, 790)
+    box(cell, "psd", -180, 230, 180, 930)
+    contact(cell, 0, 580)
+    box(cell, "metal1", -80, 0, 80, 710)
+    box(cell, "activ", -150, PMOS_Y, 150, PMOS_Y + 420)
+    contact(cell, 0, PMOS_Y + 210)
+    box(cell, "metal1", -80, PMOS_Y + 80, 80, h)
+    box(cell, "nwell", -400, READ_Y + 610, w + 400, h + 400)
 
-    # gate lines
-    box(cell, "poly", 1230, 1300, 1390, 2040)   # QB: PD_L, PU_L
-    box(cell, "poly", 1770, 1300, 1930, 2040)   # Q: PD_R, PU_R
-    box(cell, "poly", 4080, 1300, 4210, 2040)   # QB: RD, RK
-    box(cell, "poly", 720, 1270, 850, 1670)
-    box(cell, "poly", 2310, 1270, 2710, 1400)
+    # PMOS implant joined across the top edge with the mirrored row
+    box(cell, "psd", x0 + 330, PMOS_Y, x0 + 2130, h + 100)
+    box(cell, "psd", READ_X + 300, PMOS_Y, READ_X + 1530, h + 100)
 
-    # write wordline
-    for x in (660, 2560):
-        poly_contact(cell, x, 1520)
-        via1(cell, x, 1520, TALL)
-        box(cell, "metal2", x - 100, 1160, x + 100, 1880)
-        via2(cell, x, 1520)
-    box(cell, "metal3", 0, 1420, w, 1620)
+    # rails, drawn whole across each edge
+    box(cell, "metal1", -160, -160, w + 160, 160)
+    box(cell, "metal1", -160, h - 160, w + 160, h + 160)
+    box(cell, "metal3", -145, -100, w + 145, 100)
+    box(cell, "metal3", -145, h - 100, w + 145, h + 100)
+    for x in (0, w):
+        box(cell, "metal2", x - 100, -145, x + 100, h + 145)
+        via1(cell, x, 0, (0, 0))
+        via2(cell, x, 0)
+    via1(cell, 3815, h, (0, 0))
+    via2(cell, 3815, h)
+    box(cell, "metal2", 3615, h - 180, 4015, h + 180)
 
-    # read wordline
-    poly_contact(cell, 3635, 510)
-    poly_contact(cell, 4570, 510)
-    box(cell, "poly", 4590, 360, 4720, 700)
-    box(cell, "metal1", 3555, 405, 4650, 615)
-    via1(cell, 3890, 510, (290, 210))
-    box(cell, "metal2", 3790, 150, 3990, 870)
-    via2(cell, 3890, 510)
-    box(cell, "metal3", 0, 420, w, 620)
+    # latch sources
+    box(cell, "metal1", LATCH_C - 80, 0, LATCH_C + 80, 400)
+    via1(cell, LATCH_C, PMOS_Y + 150, ACROSS)
+    box(cell, "metal1", LATCH_C - 175, PMOS_Y + 20, LATCH_C + 175, PMOS_Y + 280)
+    via2(cell, LATCH_C, TRACK_Y["VVDD"])
+    box(cell, "metal2", LATCH_C - 200, PMOS_Y, LATCH_C + 200, TRACK_Y["VVDD"] + 145)
 
-    # cross-couple: Q to the right gate line
-    box(cell, "poly", 1770, 1650, 1930, 1950)
-    poly_contact(cell, 1960, 1800, across=True)
-    box(cell, "metal1", 945, 1000, 1150, 1250)
-    box(cell, "metal1", 945, 1100, 1105, 1880)
-    box(cell, "metal1", 945, 1720, 2090, 1880)
-    box(cell, "metal1", 945, 1720, 1150, 2260)
+    # inverter gate lines
+    box(cell, "poly", x0 + 880, 900, x0 + 1040, PMOS_Y - 80)
+    box(cell, "poly", mirror_x(x0 + 1040), 900, mirror_x(x0 + 880), PMOS_Y - 80)
 
-    # cross-couple: QB to the left gate line and the read stack
-    poly_contact(cell, 1440, 1435, across=True)
-    box(cell, "metal1", 1360, 1330, 1790, 1540)
-    via1(cell, 1640, 1435, (0, 0))
-    via1(cell, 2145, 1000)
-    via1(cell, 2145, 2310)
-    box(cell, "metal2", 1495, 1335, 2245, 1535)
-    box(cell, "metal2", 2045, 855, 2245, 2455)
-    via2(cell, 2145, 1990)
-    box(cell, "metal3", 2000, 1890, 4405, 2090)
-    poly_contact(cell, 4260, 1625)
-    via1(cell, 4260, 1625, TALL)
-    box(cell, "metal2", 4160, 1480, 4360, 2200)
-    via2(cell, 4260, 1990)
+    # storage nodes, mirrored
+    for left in (x0 + 640, mirror_x(x0 + 800)):
+        box(cell, "metal1", left, 700, left + 160, PMOS_Y + 100)
+    box(cell, "metal1", x0 + 580, PMOS_Y + 20, x0 + 800, PMOS_Y + 280)
+    box(cell, "metal1", mirror_x(x0 + 800), PMOS_Y + 20, mirror_x(x0 + 580), PMOS_Y + 280)
 
-    # read node X between RD and RK, and the floating node F
-    box(cell, "metal1", 3780, 1120, 3970, 2260)
-    box(cell, "metal1", 4290, 820, 4510, 1230)
+    # cross-couple: Q to the right gate on row A, QB to the left gate on row B
+    q_contact, qb_contact = mirror_x(x0 + 1060), x0 + 1060
+    poly_contact(cell, q_contact, ROW_A)
+    box(cell, "metal1", x0 + 640, ROW_A - 80, q_contact + 80, ROW_A + 80)
+    poly_contact(cell, qb_contact, ROW_B)
+    box(cell, "metal1", qb_contact - 80, ROW_B - 80, READ_X + 450, ROW_B + 80)
 
-    # row supply
-    via1(cell, 1580, 2310)
-    box(cell, "metal2", 1470, 1980, 1690, 2680)
-    via2(cell, 1580, 2530)
-    box(cell, "metal3", 0, 2430, w, 2630)
+    # write wordline, one stack over each access gate
+    for x in (x0 + 355, mirror_x(x0 + 355)):
+        poly_contact(cell, x, ROW_A)
+        via1(cell, x, ROW_A, UPRIGHT)
+        outer = x - 230 if x < LATCH_C else x + 230
+        box(cell, "metal1", min(x, outer) - 105, ROW_A - 145, max(x, outer) + 105, ROW_A + 145)
+        inner = x + 260 if x < LATCH_C else x - 260
+        box(cell, "metal2", min(x, inner) - 100, ROW_A - 145, max(x, inner) + 100, ROW_A + 255)
+        via2(cell, x, TRACK_Y["WWL"])
+    for gate in (x0 + 370, mirror_x(x0 + 500)):
+        box(cell, "poly", gate, 860, gate + 130, ROW_A)
 
-    # bitlines
-    # The WBL via stands off the cell edge on a Metal2 tab. Magic merges vias
-    # 0.22 um apart, which would join the bitlines of mirrored columns.
-    box(cell, "metal1", 100, 755, 580, 1115)
-    via1(cell, 300, 870, (0, 0))
-    box(cell, "metal2", 105, 725, 400, 1015)
-    box(cell, "metal2", 105, 0, 305, h)
-    box(cell, "metal1", 2580, 825, 3075, 1115)
-    via1(cell, 2970, 970, (0, 0))
-    box(cell, "metal2", 2870, 0, 3070, h)
-    box(cell, "metal1", 3300, 820, 3460, 1035)
-    via1(cell, 3390, 1035, TALL)
-    box(cell, "metal2", 3290, 0, 3490, h)
+    # bitline contacts
+    for name, contact_x in (("WBL", x0 + 150), ("WBLB", mirror_x(x0 + 150))):
+        x = BITLINE_X[name]
+        via1(cell, contact_x, 545, UPRIGHT)
+        box(cell, "metal1", contact_x - 155, 400, contact_x + 155, 700)
+        box(cell, "metal2", min(x, contact_x) - 100, 400, max(x, contact_x) + 100, 690)
+    via1(cell, BITLINE_X["RBL"], READ_Y + 150, TALL)
+    for x in BITLINE_X.values():
+        box(cell, "metal2", x - 100, 0, x + 100, h)
+
+    # read stack: VSS down, RWL joined in poly under RD, QB on RD and RK
+    rf_gate, rd_gate, ra_gate = READ_X + 340, READ_X + 850, READ_X + 1360
+    box(cell, "metal1", READ_X + 70, 0, READ_X + 230, READ_Y + 20)
+    box(cell, "poly", rf_gate, 260, rf_gate + 130, READ_Y)
+    box(cell, "poly", ra_gate, 260, ra_gate + 130, READ_Y)
+    box(cell, "poly", rf_gate, 260, ra_gate + 130, 390)
+    poly_contact(cell, ra_gate - 50, TRACK_Y["RWL"], across=True)
+    box(cell, "metal1", 3760, TRACK_Y["RWL"] - 80, ra_gate + 50, TRACK_Y["RWL"] + 80)
+    via1(cell, 3905, TRACK_Y["RWL"], ACROSS)
+    via2(cell, 3905, TRACK_Y["RWL"])
+    box(cell, "metal2", 3805, 130, 4005, 850)
+    box(cell, "poly", rd_gate, READ_Y + 300, rd_gate + 130, PMOS_Y)
+    poly_contact(cell, rd_gate - 50, 1385)
+    box(cell, "metal1", READ_X + 290, 1305, READ_X + 450, ROW_B + 80)
+    box(cell, "metal1", READ_X + 290, 1305, rd_gate + 30, 1465)
+
+    # F is left floating, its pad grown to the minimum area
+    box(cell, "metal1", READ_X + 470, READ_Y, READ_X + 850, READ_Y + 300)
+
+    # X from the stack to the keeper, keeper source up to VDD
+    box(cell, "metal1", READ_X + 1090, READ_Y + 280, READ_X + 1280, PMOS_Y + 100)
+    box(cell, "metal1", READ_X + 550, PMOS_Y + 20, READ_X + 710, h)
+
+    # word and row lines
+    for y in TRACK_Y.values():
+        box(cell, "metal3", 0, y - 100, w, y + 100)
 
     # ports
-    for text, name, x, y in (("WBL", "metal2", 205, 200), ("WBLB", "metal2", 2970, 200), ("RBL", "metal2", 3390, 200),
-                             ("WWL", "metal3", 300, 1520), ("RWL", "metal3", 300, 520), ("VVDD", "metal3", 300, 2530),
+    for text, name, x, y in (("WBL", "metal2", BITLINE_X["WBL"], 1700), ("WBLB", "metal2", BITLINE_X["WBLB"], 1700),
+                             ("RBL", "metal2", BITLINE_X["RBL"], 1700), ("WWL", "metal3", 300, TRACK_Y["WWL"]),
+                             ("RWL", "metal3", 300, TRACK_Y["RWL"]), ("VVDD", "metal3", 300, TRACK_Y["VVDD"]),
                              ("VDD", "metal1", 2500, h - 80), ("VSS", "metal1", 2500, 80)):
         label(cell, name, text, x, y)
     return cell
@@ -250,17 +275,17 @@ def draw_wdrv():
 
     # bitlines, WBL via off the edge as in the bitcell
     box(cell, "metal1", 420, 1000, 580, 2235)
-    box(cell, "metal1", 100, 555, 580, 845)
-    via1(cell, 300, 700, (0, 0))
-    box(cell, "metal2", 105, 555, 400, 845)
-    box(cell, "metal2", 105, 0, 305, h)
+    box(cell, "metal1", 265, 555, 580, 845)
+    via1(cell, BITLINE_X["WBL"], 700, (0, 0))
     box(cell, "metal1", 3030, 1000, 3190, 2235)
-    box(cell, "metal1", 2865, 555, 3190, 845)
-    via1(cell, 2970, 700, (0, 0))
-    box(cell, "metal2", 2870, 0, 3070, h)
+    box(cell, "metal1", 2875, 555, 3190, 845)
+    via1(cell, BITLINE_X["WBLB"], 700, (0, 0))
+    for name in ("WBL", "WBLB"):
+        box(cell, "metal2", BITLINE_X[name] - 100, 0, BITLINE_X[name] + 100, h)
 
     # ports
-    for text, name, x, y in (("D", "metal2", 2100, 1790), ("WBL", "metal2", 205, 1500), ("WBLB", "metal2", 2970, 1500),
+    for text, name, x, y in (("D", "metal2", 2100, 1790), ("WBL", "metal2", BITLINE_X["WBL"], 1500),
+                             ("WBLB", "metal2", BITLINE_X["WBLB"], 1500),
                              ("VDD", "metal1", 2500, h - 80), ("VSS", "metal1", 2500, 80)):
         label(cell, name, text, x, y)
     return cell
@@ -274,7 +299,11 @@ def draw_wdrv():
 # pass through on Metal2.
 TRACK = {"QL": 1100, "SB": 1440, "SAEDB": 2175, "SAED": 3400, "SAEB": 4095}
 ACROSS, UPRIGHT, SQUARE = (290, 210), (210, 290), (310, 310)
-STRAP = {"VDD": 4550, "VSS": 2450}
+STRAP = {"VDD": 4550, "VSS": 4985}
+# The slices are drawn in the first core's coordinates and placed 280 nm to
+# the right, which opens the WBL track on the left.
+SENSE_SHIFT = 280
+LEFT, RIGHT = -SENSE_SHIFT, CELL_W - SENSE_SHIFT
 
 
 def levels(wn, wp, lower=False, upper=False, tall_b=False, tall_d=False):
@@ -305,10 +334,10 @@ def chain(cell, kind, y, x, widths, step=1):
 
 
 def rails_and_wells(cell, level):
-    w, h = CELL_W, level["h"]
-    box(cell, "metal1", 0, 0, w, 160)
-    box(cell, "metal1", 0, h - 160, w, h)
-    box(cell, "nwell", 0, level["nt"] + 310, w, h)
+    h = level["h"]
+    box(cell, "metal1", LEFT, 0, RIGHT, 160)
+    box(cell, "metal1", LEFT, h - 160, RIGHT, h)
+    box(cell, "nwell", LEFT, level["nt"] + 310, RIGHT, h)
 
 
 def tie(cell, x1, x2, y, top, psd=None):
@@ -392,18 +421,19 @@ def slice_latch():
     # ties and supplies
     # Implants near an edge run to it and merge with the mirrored neighbour's,
     # which would otherwise stand under 0.31 um away (pSD.b).
-    tie(cell, 4440, 4800, yn, 0, (4410, CELL_W, 250))
+    tie(cell, 4440, 4800, yn, 0, (4410, RIGHT, 250))
     box(cell, "activ", 4440, yn - 170, 4800, yn + 170)
     tie(cell, 2300, 2900, yD, h)
-    box(cell, "psd", 4650, yp - 600, CELL_W, yp + 600)
+    box(cell, "psd", 4650, yp - 600, RIGHT, yp + 600)
     for x in (810, 1320, 4500):
         supply(cell, x, yp, level, False)
     for x in (840, 4080):
         supply(cell, x, yn, level, True)
 
     # RBL from the array, over WBLB on Metal3
-    box(cell, "metal2", 3290, 0, 3490, yC + 145)
-    box(cell, "metal2", 3290, yC - 145, 4090, yC + 145)
+    rbl = BITLINE_X["RBL"] - SENSE_SHIFT
+    box(cell, "metal2", rbl - 100, 0, rbl + 100, yC + 145)
+    box(cell, "metal2", 3890, yC - 145, rbl + 100, yC + 145)
     box(cell, "metal2", 3890, yC, 4090, yp)
     stub(cell, 3400, 4070, yp)
     via1(cell, 3990, yp, ACROSS)
@@ -453,7 +483,7 @@ def slice_latch():
     via1(cell, 3990, yD, SQUARE)
     via2(cell, 3990, yD)
     pad(cell, "metal2", 3990, yD, 380, 380)
-    box(cell, "metal3", 0, yD - 100, CELL_W, yD + 100)
+    box(cell, "metal3", LEFT, yD - 100, RIGHT, yD + 100)
     return cell, level, {"PREB": yD}
 
 
@@ -475,7 +505,7 @@ def slice_enable():
     chain(cell, "pmos", yp, 4080, [200])               # EP1
     node_pad(cell, 930, yn)
     node_pad(cell, 930, yp)
-    box(cell, "psd", 0, yp - 450, 450, yp + 450)
+    box(cell, "psd", LEFT, yp - 450, 450, yp + 450)
     for x in (1440, 2520, 3600, 4620):
         supply(cell, x, yn, level, True)
     for x in (1440, 2490, 3570, 4650):
@@ -487,7 +517,7 @@ def slice_enable():
     via1(cell, 4630, yA, SQUARE)
     via2(cell, 4630, yA)
     pad(cell, "metal2", 4630, yA, 200, 720)
-    box(cell, "metal3", 0, yA - 100, CELL_W, yA + 100)
+    box(cell, "metal3", LEFT, yA - 100, RIGHT, yA + 100)
 
     # SAEB to the second stage, to IP2 over a Metal3 jumper, and down
     riser(cell, 4095, yn, yp, 190)
@@ -557,7 +587,7 @@ def slice_output():
     node_pad(cell, 3255, yp)
 
     # ties and supplies
-    tie(cell, 4300, 4750, yn, 0, (4250, CELL_W, 200))
+    tie(cell, 4300, 4750, yn, 0, (4250, RIGHT, 200))
     tie(cell, 4260, 4670, yp, h)
     for x in (1155, 2175, 2685):
         supply(cell, x, yn, level, True)
@@ -608,10 +638,10 @@ def draw_sense():
     for index, (part, level, wires) in enumerate(slices):
         flipped = index % 2 == 0
         if flipped:
-            place_at = pya.Trans(pya.Trans.M0, 0, top)
+            place_at = pya.Trans(pya.Trans.M0, SENSE_SHIFT, top)
             absolute = lambda y, top=top: top - y
         else:
-            place_at = pya.Trans(0, top - level["h"])
+            place_at = pya.Trans(SENSE_SHIFT, top - level["h"])
             absolute = lambda y, base=top - level["h"]: base + y
         cell.insert(pya.CellInstArray(part.cell_index(), place_at))
         for net, y in wires.items():
@@ -622,24 +652,30 @@ def draw_sense():
 
     # rails joined by straps on Metal4
     for net, y in sorted(set(rails), key=lambda item: item[1]):
-        x = STRAP[net]
+        x = STRAP[net] + SENSE_SHIFT
         if y == 0:
             y += 400
             box(cell, "metal1", x - 105, 0, x + 105, 550)
         elif y == height:
-            y -= 400
-            box(cell, "metal1", x - 105, height - 550, x + 105, height)
+            # below the RBL jog of the top slice
+            y -= 1100
+            box(cell, "metal1", x - 105, y - 150, x + 105, height)
         via1(cell, x, y, (0, 0))
         via2(cell, x, y)
         via3(cell, x, y)
         pad(cell, "metal2", x, y, 380, 380)
         pad(cell, "metal3", x, y, 380, 380)
     for x in STRAP.values():
-        box(cell, "metal4", x - 100, 400 - 145, x + 100, height - 400 + 145)
+        box(cell, "metal4", x + SENSE_SHIFT - 100, 400 - 145, x + SENSE_SHIFT + 100, height - 1100 + 145)
+
+    # write bitlines pass through to the driver
+    for name in ("WBL", "WBLB"):
+        box(cell, "metal2", BITLINE_X[name] - 100, 0, BITLINE_X[name] + 100, height)
 
     # ports
-    ports = {"RBL": ("metal2", 3390, height - 200), "PREB": ("metal3", 300, lines["PREB"]),
-             "SAE": ("metal3", 300, lines["SAE"]), "Q": ("metal1", 645, lines["Q"]),
+    ports = {"RBL": ("metal2", BITLINE_X["RBL"], height - 200), "WBL": ("metal2", BITLINE_X["WBL"], height - 200),
+             "WBLB": ("metal2", BITLINE_X["WBLB"], height - 200), "PREB": ("metal3", 300, lines["PREB"]),
+             "SAE": ("metal3", 300, lines["SAE"]), "Q": ("metal1", 645 + SENSE_SHIFT, lines["Q"]),
              "VDD": ("metal1", 2500, 80), "VSS": ("metal1", 2500, height - 80)}
     for text, (name, x, y) in ports.items():
         label(cell, name, text, x, y)
@@ -663,24 +699,17 @@ sense, SENSE_H, SENSE_PORTS = draw_sense()
 tile = layout.create_cell("dabram_tile")
 mirrored(tile, bitcell, 2, 2)
 for index in range(2):
-    for text, x in (("WBL", 205), ("WBLB", 2970), ("RBL", 3390)):
-        label(tile, "metal2", f"{text}{index}", 2 * CELL_W - x if index else x, 200)
-    for text, name, y in (("WWL", "metal3", 1520), ("RWL", "metal3", 510), ("VVDD", "metal3", 2530), ("VSS", "metal1", 0)):
+    for text, x in BITLINE_X.items():
+        label(tile, "metal2", f"{text}{index}", 2 * CELL_W - x if index else x, 1700)
+    for text, name, y in (("WWL", "metal3", TRACK_Y["WWL"]), ("RWL", "metal3", TRACK_Y["RWL"]),
+                          ("VVDD", "metal3", TRACK_Y["VVDD"]), ("VSS", "metal1", 0)):
         y = max(y, 80)
         label(tile, name, f"{text}{index}" if name == "metal3" else text, 300, 2 * CELL_H - y if index else y)
 label(tile, "metal1", "VDD", 2500, CELL_H)
 
 
 # ---------------------------------------------------------------- stack and core
-# Bitlines pass over the sense column on Metal2, clear of its tracks.
-BITLINES = (("WBL", 205), ("WBLB", 2970))
 ROWS = COLUMNS = 16
-
-
-def feedthrough(parent, x0, mirror):
-    for _, x in BITLINES:
-        x = x0 + (CELL_W - x if mirror else x)
-        box(parent, "metal2", x - 100, WDRV_H, x + 100, WDRV_H + SENSE_H)
 
 
 def column(parent, x0, mirror):
@@ -688,7 +717,6 @@ def column(parent, x0, mirror):
     shift = x0 + CELL_W if mirror else x0
     parent.insert(pya.CellInstArray(wdrv.cell_index(), pya.Trans(rotation, shift, 0)))
     parent.insert(pya.CellInstArray(sense.cell_index(), pya.Trans(rotation, shift, WDRV_H)))
-    feedthrough(parent, x0, mirror)
 
 
 def column_x(x0, x, mirror):
@@ -702,8 +730,8 @@ ARRAY_Y = WDRV_H + SENSE_H
 for text, (name, x, y) in SENSE_PORTS.items():
     if text in ("PREB", "SAE", "Q"):
         label(stack, name, text, x, WDRV_H + y)
-for text, name, x, y in (("D", "metal2", 2100, 1790), ("WWL", "metal3", 300, ARRAY_Y + 1520),
-                         ("RWL", "metal3", 300, ARRAY_Y + 510), ("VVDD", "metal3", 300, ARRAY_Y + 2530),
+for text, name, x, y in (("D", "metal2", 2100, 1790), ("WWL", "metal3", 300, ARRAY_Y + TRACK_Y["WWL"]),
+                         ("RWL", "metal3", 300, ARRAY_Y + TRACK_Y["RWL"]), ("VVDD", "metal3", 300, ARRAY_Y + TRACK_Y["VVDD"]),
                          ("VSS", "metal1", 2500, 80), ("VSS", "metal1", 2500, ARRAY_Y),
                          ("VDD", "metal1", 2500, WDRV_H), ("VDD", "metal1", 2500, ARRAY_Y + CELL_H - 80)):
     label(stack, name, text, x, y)
@@ -717,7 +745,7 @@ for index in range(COLUMNS):
 mirrored(core, bitcell, COLUMNS, ROWS, 0, ARRAY_Y)
 for row in range(ROWS):
     base = ARRAY_Y + row * CELL_H
-    for text, y in (("WWL", 1520), ("RWL", 510), ("VVDD", 2530)):
+    for text, y in TRACK_Y.items():
         label(core, "metal3", f"{text}{row}", 300, base + (CELL_H - y if row % 2 else y))
 label(core, "metal3", "PREB", 300, WDRV_H + SENSE_PORTS["PREB"][2])
 label(core, "metal3", "SAE", 300, WDRV_H + SENSE_PORTS["SAE"][2])

@@ -121,7 +121,7 @@ def delay_line(header, netlist):
         lines += [f".param trim{bit}=0", f"VTRIM{bit} trim{bit} 0 {{trim{bit}*vdd}}"]
     lines += ["XDLY start trim0 trim1 trim2 sae vdd vss dabram_sedelay", "CSAE sae 0 2f"]
     for bit in range(BITS):
-        lines += [f"XSENSE{bit} rbl{bit} preb sae q{bit} vdd vss dabram_sense", f"CQ{bit} q{bit} 0 10f"]
+        lines += [f"XSENSE{bit} rbl{bit} vss vss preb sae q{bit} vdd vss dabram_sense", f"CQ{bit} q{bit} 0 10f"]
     lines += [f".ic v(xsense{bit}.ql)=0 v(xsense{bit}.qlb)={{vdd}}" for bit in range(BITS)]
     lines += [".option method=gear reltol=5e-4", ".save v(start) v(sae)", ".control"]
     for code in range(8):
@@ -161,7 +161,7 @@ def column(header, netlist):
     ]
     for name in ("preb", "rwl0", "rwl1", "sae", "d", "wwl0"):
         lines += [f"R{name} {name}_src {name} 2k"]
-    lines += ["XWDRV d wbl wblb vdd vss dabram_wdrv", "XSENSE rbl preb sae q vdd vss dabram_sense", "CQ q 0 10f"]
+    lines += ["XWDRV d wbl wblb vdd vss dabram_wdrv", "XSENSE rbl wbl wblb preb sae q vdd vss dabram_sense", "CQ q 0 10f"]
     for cell in range(16):
         rwl = f"rwl{cell}" if cell < 2 else "rwloff"
         wwl = "wwl0" if cell == 0 else "wwloff"

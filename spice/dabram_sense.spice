@@ -8,7 +8,8 @@
 * own contacted ends and draws the series nodes 0.38 um long, and sign-off
 * simulates its extracted netlist.
 
-.subckt dabram_sense RBL PREB SAE Q VDD VSS
+* WBL and WBLB only pass through, on Metal2 to the write driver below.
+.subckt dabram_sense RBL WBL WBLB PREB SAE Q VDD VSS
 
 * ----------------------------------------------------------------------------
 * precharge

@@ -32,7 +32,7 @@ def core():
         lines += [cell(row, column) for column in range(COLUMNS)]
     lines.append("")
     for column in range(COLUMNS):
-        lines.append(f"XS{column} RBL{column} PREB SAE Q{column} VDD VSS dabram_sense")
+        lines.append(f"XS{column} RBL{column} WBL{column} WBLB{column} PREB SAE Q{column} VDD VSS dabram_sense")
     lines.append("")
     for column in range(COLUMNS):
         lines.append(f"XW{column} DQ{column} WBL{column} WBLB{column} VDD VSS dabram_wdrv")
@@ -52,7 +52,7 @@ def stack():
     lines = banner("dabram_stack.spice", "one cell over sense column and driver")
     lines += [".subckt dabram_stack D WWL RWL VVDD PREB SAE Q VDD VSS",
               "X1 WBL WBLB RBL WWL RWL VVDD VDD VSS dabram_bitcell",
-              "X2 RBL PREB SAE Q VDD VSS dabram_sense",
+              "X2 RBL WBL WBLB PREB SAE Q VDD VSS dabram_sense",
               "X3 D WBL WBLB VDD VSS dabram_wdrv",
               ".ends dabram_stack", ""]
     return "\n".join(lines)

@@ -66,14 +66,8 @@ def netlist():
         "* columns",
     ]
     for bit in range(BITS):
-        lines.append(f"XSENSE{bit} RBL{bit} PREB SAE Q{bit} VDD_COL VSS dabram_sense")
+        lines.append(f"XSENSE{bit} RBL{bit} WBL{bit} WBLB{bit} PREB SAE Q{bit} VDD_COL VSS dabram_sense")
         lines.append(f"XWDRV{bit} DQ{bit} WBL{bit} WBLB{bit} VDD_COL VSS dabram_wdrv")
-    lines += [
-        "",
-        "* write bitlines across the sense column, drawn in the core and in no leaf",
-        *[f"XC_WBL{bit} WBL{bit} VSS cparasitic c=1.5f" for bit in range(BITS)],
-        *[f"XC_WBLB{bit} WBLB{bit} VSS cparasitic c=3.5f" for bit in range(BITS)],
-    ]
     lines += [
         "",
         "* pin wires to the control and the delay line",

@@ -13,7 +13,7 @@ JOBS    ?= 3
 GENERATED := spice/dabram_array.spice spice/dabram.spice \
              bench/function.sp bench/standby.sp bench/read_energy.sp bench/write.sp
 
-.PHONY: all run sim blocks check test signoff clean crossings trim-mismatch trim-hold pin-timing plots solver-check random-sequence cap-corner
+.PHONY: all run sim blocks check test signoff clean crossings trim-mismatch trim-hold pin-timing plots solver-check random-sequence plot-layout cap-corner
 
 all: $(VENV)/.done $(GENERATED) layout
 
@@ -120,6 +120,9 @@ cap-corner: all
 # ---------------------------------------------------------------- datasheet plots
 plots: all $(VENV)/.plots
 	$(PYTHON) scripts/plots.py
+
+plot-layout: layout $(VENV)/.plots
+	$(PYTHON) scripts/plots.py --layout
 
 $(VENV)/.plots: $(VENV)/.done
 	$(PYTHON) -m pip install --quiet matplotlib

@@ -281,9 +281,9 @@ def write():
         "RSAE sae vss 1k",
     ]
     lines += [f"XWDRV{bit} dq{bit} wbl{bit} wblb{bit} vdd vss dabram_wdrv" for bit in range(BITS)]
-    lines += ["* write bitlines across the sense column, drawn in the core and in no leaf"]
-    lines += [f"XC_WBL{bit} wbl{bit} vss cparasitic c=1.5f" for bit in range(BITS)]
-    lines += [f"XC_WBLB{bit} wblb{bit} vss cparasitic c=3.5f" for bit in range(BITS)]
+    lines += ["* the write bitlines' run through the sense leaves, as that leaf extracts, in place of 16 sense columns"]
+    lines += [f"XC_WBL{bit} wbl{bit} vss cparasitic c=1.15f" for bit in range(BITS)]
+    lines += [f"XC_WBLB{bit} wblb{bit} vss cparasitic c=2.58f" for bit in range(BITS)]
     lines += ruled("row 15 whole, column 15 whole, the other rows' lines loaded")
     states = {}
     for row in range(16):

@@ -11,7 +11,7 @@ cases R1 to R8. A second review added the cases S1 to S5, which were then
 simulated on the first transistor-level cut where a circuit existed. The first
 cut itself was then reviewed with the revised plan, which added the cases L1
 to L8, and the drawn macro with its model and self-test added the cases D1
-to D16, of which D1, D2, D3, D13, D14 and D16 are listed here. Each case
+to D16, of which D1 to D7 and D13 to D16 are listed here. Each case
 below gives the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. Runs named here are recorded in section 3.
 
@@ -233,6 +233,43 @@ The table below lists every case of the reviews.
        wires carry estimated loads.
      - Own rows sedelay_over_vdd and sedelay_under_vss at 0.8 V and
        1.32 V, 0 C and 70 C, every corner.
+   * - D4
+     - Couplings between abutted leaves were in no simulated netlist: the
+       WBLs of mirrored columns ran 0.21 um apart (15.4 fF), and VVDD and
+       RWL of mirrored rows coupled 7.2 fF and 4.4 fF.
+     - serious
+     - The core is redrawn so that only rails face a neighbouring cell
+       (doc/notes/redrawn-core.md). The write bitlines run through the sense
+       leaf, so no signal wire is drawn in the core cell itself. The driver's
+       bench writes the neighbour column with the opposite data.
+     - Own rows coupling_over and coupling_under (5 % max) in dabram_core;
+       wdrv_edge with the neighbour written opposite at every corner.
+   * - D5
+     - RBL carried 19.0 fF of wire, 11.0 fF of it to its own WBLB, and read
+       energy was 0.966 pJ against 1 pJ.
+     - serious
+     - RBL lies 0.6 um from every other Metal2 line of its cell and 1.4 um
+       from the mirrored column's RBL, on a 2.48 um cell instead of 2.87 um.
+       The read_energy bench prints each block's energy from split supplies.
+     - read_energy with its split; RBL, SAE and PREB capacitance in the
+       README beside the first core's.
+   * - D6
+     - The latch's wiring coupled WWL four times harder into QB than into Q.
+     - minor
+     - The latch's wiring is mirrored, and Q carries the mirror image of
+       QB's run past the write wordline stack. VVDD still couples 2.4 times
+       harder into QB (listed in signoff/pending).
+     - The couplings printed from the cell's extraction in the README;
+       hold_snm and write_time.
+   * - D7
+     - Extracted capacitors do not follow the capacitance corner, and the
+       crossing of the schematic blocks stood in for them.
+     - serious
+     - The 'tool:' row quotes what the key ``extracted`` refuses. The
+       recorded run ``make cap-corner`` signs off leaves whose capacitors are
+       scaled by 1.1 at ss and by 0.9 at ff, through configurations of their
+       own under records/.
+     - ``make cap-corner`` (doc/cap-corner.rst).
    * - D13
      - The margin counted the latch's own lag past the trip as slack.
      - minor
@@ -246,6 +283,15 @@ The table below lists every case of the reviews.
      - Every MOSFET of the hand-written schematics carries as, ad, ps and
        pd for a compact layout (doc/notes/junction-areas.md).
      - Every row at every corner after the change.
+   * - D15
+     - The README said that only the project's rule script catches the
+       planted layout fault, which the kit's deck flags as M1.e too.
+     - minor
+     - The planted layout fault is a pair of wide supply straps 0.22 um
+       apart on Metal2, which the kit's deck passes. The first fault has no
+       counterpart in the redrawn cell (doc/notes/redrawn-core.md).
+     - The fault of kit_rules_wide_space in the sign-off run, and the kit's
+       deck run on the patched core.
    * - D16
      - CI spent 207 CPU-minutes.
      - minor

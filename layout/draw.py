@@ -75,8 +75,9 @@ def label(cell, name, text, x, y):
 # ---------------------------------------------------------------- bitcell
 # The latch is mirrored about LATCH_C. The read stack runs VSS, RF, RD, RA
 # and ends in the RBL contact, so RBL lies 0.6 um from every other Metal2
-# line. VSS rails on Metal2 at both side edges and on Metal3 at both
-# horizontal edges are the only lines that face a neighbouring cell.
+# line and 1.4 um from the mirrored column's RBL. Apart from that pair, only
+# rails face a neighbouring cell: VSS on Metal2 at the WBL edge and on Metal3
+# at both horizontal edges.
 CELL_W, CELL_H = 5615, 2480
 LATCH_X = 465
 LATCH_C = LATCH_X + 1230
@@ -129,10 +130,9 @@ def draw_bitcell():
     box(cell, "metal1", -160, h - 160, w + 160, h + 160)
     box(cell, "metal3", -145, -100, w + 145, 100)
     box(cell, "metal3", -145, h - 100, w + 145, h + 100)
-    for x in (0, w):
-        box(cell, "metal2", x - 100, -145, x + 100, h + 145)
-        via1(cell, x, 0, (0, 0))
-        via2(cell, x, 0)
+    box(cell, "metal2", -100, -145, 100, h + 145)
+    via1(cell, 0, 0, (0, 0))
+    via2(cell, 0, 0)
     via1(cell, 3815, h, (0, 0))
     via2(cell, 3815, h)
     box(cell, "metal2", 3615, h - 180, 4015, h + 180)
@@ -142,7 +142,7 @@ def draw_bitcell():
     via1(cell, LATCH_C, PMOS_Y + 150, ACROSS)
     box(cell, "metal1", LATCH_C - 175, PMOS_Y + 20, LATCH_C + 175, PMOS_Y + 280)
     via2(cell, LATCH_C, TRACK_Y["VVDD"])
-    box(cell, "metal2", LATCH_C - 200, PMOS_Y, LATCH_C + 200, TRACK_Y["VVDD"] + 145)
+    box(cell, "metal2", LATCH_C - 130, PMOS_Y, LATCH_C + 130, h - 105)
 
     # inverter gate lines
     box(cell, "poly", x0 + 880, 900, x0 + 1040, PMOS_Y - 80)
@@ -160,6 +160,10 @@ def draw_bitcell():
     box(cell, "metal1", x0 + 640, ROW_A - 80, q_contact + 80, ROW_A + 80)
     poly_contact(cell, qb_contact, ROW_B)
     box(cell, "metal1", qb_contact - 80, ROW_B - 80, READ_X + 450, ROW_B + 80)
+
+    # Q carries the mirror image of QB's run past the write wordline stack,
+    # so that a WWL edge kicks both nodes alike
+    box(cell, "metal1", mirror_x(mirror_x(x0 + 800) + 620), ROW_B - 80, x0 + 800, ROW_B + 80)
 
     # write wordline, one stack over each access gate
     for x in (x0 + 355, mirror_x(x0 + 355)):
@@ -179,7 +183,8 @@ def draw_bitcell():
         via1(cell, contact_x, 545, UPRIGHT)
         box(cell, "metal1", contact_x - 155, 400, contact_x + 155, 700)
         box(cell, "metal2", min(x, contact_x) - 100, 400, max(x, contact_x) + 100, 690)
-    via1(cell, BITLINE_X["RBL"], READ_Y + 150, TALL)
+    via1(cell, BITLINE_X["RBL"], READ_Y + 150, (0, 0))
+    box(cell, "metal1", BITLINE_X["RBL"] - 150, READ_Y, BITLINE_X["RBL"] + 150, READ_Y + 300)
     for x in BITLINE_X.values():
         box(cell, "metal2", x - 100, 0, x + 100, h)
 
@@ -296,8 +301,10 @@ def draw_wdrv():
 # flips so that neighbours share their rails. Gate contacts sit in the gap
 # between the rows (rows A and B) or outside them (rows C and D). Nets
 # between slices run on Metal2 tracks, clear of the WBL and WBLB lines that
-# pass through on Metal2.
-TRACK = {"QL": 1100, "SB": 1440, "SAEDB": 2175, "SAED": 3400, "SAEB": 4095}
+# pass through on Metal2. SB alone runs on Metal4 from the latch slice to
+# the input stack, because RBL and SAEB hold the Metal2 under it.
+TRACK = {"SAEDB": 2175, "SAED": 3265, "SAEB": 3880}
+SB_X = 3900
 ACROSS, UPRIGHT, SQUARE = (290, 210), (210, 290), (310, 310)
 STRAP = {"VDD": 4550, "VSS": 4985}
 # The slices are drawn in the first core's coordinates and placed 280 nm to
@@ -453,7 +460,7 @@ def slice_latch():
     gate_contact(cell, 555, yA, None, 825)
     stub(cell, 825, 2700, yA)
 
-    # SB: latch output to the feedback gates and the output stage
+    # SB: latch output to the feedback gates, down to the output latch on Metal4
     box(cell, "metal1", 190, yn, 380, yp)
     box(cell, "metal1", 190, yB - 80, 1605, yB + 80)
     gate_contact(cell, 1605, yB, yp)
@@ -465,7 +472,8 @@ def slice_latch():
     jumper(cell, 4450, yA, 1440, yB)
     via2(cell, 1440, yB)
     via1(cell, 1440, yB, ACROSS)
-    track(cell, "SB", yB, h)
+    pad(cell, "metal2", 1440, yB, 200, 720)
+    via3(cell, SB_X, yA)
 
     # enables: TN with FP2 on SAEDB, FN2 with TP on SAED
     common_gate(cell, 2175, 2175, level)
@@ -474,8 +482,8 @@ def slice_latch():
     track(cell, "SAEDB", yB, h)
     common_gate(cell, 3225, 3225, level)
     poly_contact(cell, 3225, yA)
-    stub(cell, 3225, 3400, yA)
-    via1(cell, 3400, yA, UPRIGHT)
+    stub(cell, 3225, TRACK["SAED"], yA)
+    via1(cell, TRACK["SAED"], yA, SQUARE)
     track(cell, "SAED", yA, h)
 
     # precharge gate from the PREB line
@@ -484,32 +492,31 @@ def slice_latch():
     via2(cell, 3990, yD)
     pad(cell, "metal2", 3990, yD, 380, 380)
     box(cell, "metal3", LEFT, yD - 100, RIGHT, yD + 100)
-    return cell, level, {"PREB": yD}
+    return cell, level, {"PREB": yD, "SB_TOP": yA}
 
 
 def slice_enable():
-    """Enable chain SAE to SAEB, SAED and SAEDB, and the output latch's input stack."""
+    """Enable chain SAE to SAEB, SAED and SAEDB, with substrate and well ties."""
     cell = layout.create_cell("dabram_sense_enable")
     level = levels(400, 400, lower=True, upper=True)
     rails_and_wells(cell, level)
     yn, yA, yB, yp, yC, yD, h = (level[key] for key in ("yn", "yA", "yB", "yp", "yC", "yD", "h"))
 
     # devices
-    chain(cell, "nmos", yn, 420, [300, 300])           # IN2, IN1
     chain(cell, "nmos", yn, 1950, [150])               # EN3
     chain(cell, "nmos", yn, 3030, [200])               # EN2
     chain(cell, "nmos", yn, 4110, [400])               # EN1
-    chain(cell, "pmos", yp, 420, [300, 300])           # IP2, IP1
     chain(cell, "pmos", yp, 1980, [300])               # EP3
     chain(cell, "pmos", yp, 3060, [400])               # EP2
     chain(cell, "pmos", yp, 4080, [200])               # EP1
-    node_pad(cell, 930, yn)
-    node_pad(cell, 930, yp)
-    box(cell, "psd", LEFT, yp - 450, 450, yp + 450)
-    for x in (1440, 2520, 3600, 4620):
+    for x in (2520, 3600, 4620):
         supply(cell, x, yn, level, True)
-    for x in (1440, 2490, 3570, 4650):
+    for x in (2490, 3570, 4650):
         supply(cell, x, yp, level, False)
+
+    # ties
+    tie(cell, 300, 750, yn, 0, (LEFT, 780, 250))
+    tie(cell, 300, 750, yp, h)
 
     # SAE line to the first stage
     common_gate(cell, 4365, 4365, level)
@@ -519,34 +526,22 @@ def slice_enable():
     pad(cell, "metal2", 4630, yA, 200, 720)
     box(cell, "metal3", LEFT, yA - 100, RIGHT, yA + 100)
 
-    # SAEB to the second stage, to IP2 over a Metal3 jumper, and down
+    # SAEB to the second stage and down
     riser(cell, 4095, yn, yp, 190)
     common_gate(cell, 3315, 3315, level)
     gate_contact(cell, 3315, yB, None, 3585, across=True)
-    stub(cell, 3585, 4095, yB)
-    via1(cell, 4095, yB, ACROSS)
-    gate_contact(cell, 675, yD, yp)
-    via1(cell, 675, yD, SQUARE)
-    via2(cell, 675, yD)
-    pad(cell, "metal2", 675, yD, 200, 720)
-    jumper(cell, 675, yD, 4095, yD)
-    via2(cell, 4095, yD)
-    track(cell, "SAEB", yD, 0)
+    box(cell, "metal1", 3585, yB - 105, 4095, yB + 105)
+    via1(cell, TRACK["SAEB"], yB, ACROSS)
+    track(cell, "SAEB", yB, 0)
 
-    # SAED to the last stage, to IN2 over a Metal3 jumper, and through
+    # SAED to the last stage and through
     # The SAED via sits 60 nm under row A to clear the SAEB gate contact.
     riser(cell, 3045, yn, yp, 190)
     common_gate(cell, 2235, 2235, level)
     gate_contact(cell, 2235, yA, None, 2505)
-    stub(cell, 2505, 3400, yA)
-    via1(cell, 3400, yA - 60, SQUARE)
-    box(cell, "metal1", 2950, yA - 215, 3400, yA + 95)
-    gate_contact(cell, 675, yC, yn)
-    via1(cell, 675, yC, SQUARE)
-    via2(cell, 675, yC)
-    pad(cell, "metal2", 675, yC, 200, 720)
-    jumper(cell, 675, yC, 3400, yC)
-    via2(cell, 3400, yC)
+    stub(cell, 2505, TRACK["SAED"], yA)
+    via1(cell, TRACK["SAED"], yA - 60, SQUARE)
+    box(cell, "metal1", 2950, yA - 215, TRACK["SAED"] + 155, yA + 95)
     box(cell, "metal2", TRACK["SAED"] - 100, 0, TRACK["SAED"] + 100, h)
 
     # SAEDB up to the pass gate
@@ -554,75 +549,95 @@ def slice_enable():
     stub(cell, 1965, 2175, yB)
     via1(cell, 2175, yB, ACROSS)
     track(cell, "SAEDB", yB, h)
-
-    # SB from the latch
-    common_gate(cell, 1185, 1185, level)
-    gate_contact(cell, 1185, yB, None, 1440)
-    via1(cell, 1440, yB, SQUARE)
-    track(cell, "SB", yB, h)
-
-    # QL down to the hold stack, 100 nm under row A to clear the SB via
-    riser(cell, 420, yn, yp)
-    stub(cell, 420, 1100, yA - 100)
-    via1(cell, 1100, yA - 100, SQUARE)
-    track(cell, "QL", yA - 100, 0)
     return cell, level, {"SAE": yA}
 
 
 def slice_output():
-    """Hold stack, storage inverter and Q driver."""
+    """Output latch (input stack, hold stack, storage inverter) and Q driver."""
     cell = layout.create_cell("dabram_sense_output")
     level = levels(600, 1200, lower=True, upper=True)
     rails_and_wells(cell, level)
     yn, yA, yB, yp, yC, yD, h = (level[key] for key in ("yn", "yA", "yB", "yp", "yC", "yD", "h"))
 
+    # The PMOS narrower than QP stand on the gap edge of their row, which
+    # keeps the QL and QLB risers short and leaves row E above them for the
+    # split clock gates.
+    yq, yl = level["pb"] + 225, level["pb"] + 300
+    yE = level["pb"] + 600 + 310
+    narrow = dict(level, yp=yq)
+
     # devices
-    chain(cell, "nmos", yn, 645, [600])                # QN
-    chain(cell, "nmos", yn, 1665, [300])               # LN
-    chain(cell, "nmos", yn, 2685, [150, 150])          # HN1, HN2
-    chain(cell, "pmos", yp, 645, [1200])               # QP
-    chain(cell, "pmos", yp, 1665, [450])               # LP
-    chain(cell, "pmos", yp, 2685, [150, 150])          # HP1, HP2
-    node_pad(cell, 3255, yn)
-    node_pad(cell, 3255, yp)
+    chain(cell, "nmos", yn, 370, [600])                # QN
+    chain(cell, "nmos", yn, 1390, [300])               # LN
+    chain(cell, "nmos", yn, 2410, [150, 150])          # HN1, HN2
+    chain(cell, "nmos", yn, 4060, [600, 600])          # IN2, IN1
+    chain(cell, "pmos", yp, 370, [1200])               # QP
+    chain(cell, "pmos", yl, 1390, [600])               # LP
+    chain(cell, "pmos", yq, 2410, [150, 150])          # HP1, HP2
+    chain(cell, "pmos", yq, 4060, [400, 400])          # IP2, IP1
+    for x in (2980, 4570):
+        node_pad(cell, x, yn)
+        node_pad(cell, x, yq)
 
-    # ties and supplies
-    tie(cell, 4300, 4750, yn, 0, (4250, RIGHT, 200))
-    tie(cell, 4260, 4670, yp, h)
-    for x in (1155, 2175, 2685):
+    # supplies and the well tie
+    for x in (880, 1900, 2410, 5080):
         supply(cell, x, yn, level, True)
-        supply(cell, x, yp, level, False)
-
-    # QL to the storage inverter, from the input stack above
-    riser(cell, 3825, yn, yp)
-    common_gate(cell, 1920, 1920, level)
-    gate_contact(cell, 1920, yA, None, 2175)
-    via1(cell, 2175, yA, SQUARE)
-    stub(cell, 2175, 3825, yA)
-    track(cell, "QL", yA, 0)
-    box(cell, "metal2", TRACK["QL"] - 100, yA - 100, 2175, yA + 100)
-
-    # QLB to the hold stack and the Q driver
-    riser(cell, 1665, yn, yp)
-    common_gate(cell, 900, 900, level)
-    gate_contact(cell, 900, yB, None, 1155, across=True)
-    common_gate(cell, 2970, 2970, level)
-    gate_contact(cell, 2970, yB, None, 2685)
-    stub(cell, 1155, 2685, yB)
+    supply(cell, 880, yp, level, False)
+    for x in (1900, 2410, 5080):
+        supply(cell, x, yq, level, False)
+    tie(cell, 2550, 3000, yD, h)
 
     # Q out
-    riser(cell, 645, yn, yp)
+    riser(cell, 370, yn, yp)
 
-    # clocked hold gates, split
-    gate_contact(cell, 3540, yC, yn, across=True)
-    stub(cell, 3540, TRACK["SAEB"], yC)
-    via1(cell, TRACK["SAEB"], yC, SQUARE)
-    track(cell, "SAEB", yC, 0)
-    gate_contact(cell, 3540, yD, yp, across=True)
-    stub(cell, TRACK["SAED"], 3540, yD)
-    via1(cell, TRACK["SAED"], yD, SQUARE)
-    track(cell, "SAED", yD, 0)
-    return cell, level, {"Q": yn}
+    # QLB: storage inverter to the Q driver and the hold stack
+    riser(cell, 1390, yn, yq)
+    common_gate(cell, 625, 625, level)
+    gate_contact(cell, 625, yB, None, 880, across=True)
+    common_gate(cell, 2695, 2695, narrow)
+    poly_contact(cell, 2695, yB, across=True)
+    stub(cell, 880, 2695, yB)
+
+    # QL: input and hold stacks to the storage inverter
+    riser(cell, 3550, yn, yq)
+    stub(cell, 3550, 4060, yn)
+    stub(cell, 3550, 4060, yq)
+    common_gate(cell, 1645, 1645, narrow)
+    gate_contact(cell, 1645, yA, None, 1900, across=True)
+    stub(cell, 1900, 3550, yA)
+
+    # clocked gates, split: HN2 and IP2 on SAEB, HP2 and IN2 on SAED
+    gate_contact(cell, 3265, yC, yn, across=True)
+    gate_contact(cell, 3265, yE, yq, across=True)
+    gate_contact(cell, 4315, yA, yn)
+    gate_contact(cell, 4315, yE, yq, across=True)
+
+    # SAED: HP2 under the track's end, IN2 over a Metal3 jumper
+    box(cell, "metal2", TRACK["SAED"] - 100, 0, TRACK["SAED"] + 100, yE + 145)
+    via1(cell, TRACK["SAED"], yE, SQUARE)
+    via2(cell, TRACK["SAED"], yA)
+    jumper(cell, TRACK["SAED"], yA, 4315, yA)
+    via2(cell, 4315, yA)
+    via1(cell, 4315, yA, SQUARE)
+    pad(cell, "metal2", 4315, yA, 200, 720)
+
+    # SAEB: HN2 on row C, IP2 on row E
+    box(cell, "metal2", TRACK["SAEB"] - 100, 0, TRACK["SAEB"] + 100, yE + 145)
+    via1(cell, TRACK["SAEB"], yC, ACROSS)
+    stub(cell, 3265, TRACK["SAEB"], yC)
+    via1(cell, TRACK["SAEB"], yE, UPRIGHT)
+    stub(cell, TRACK["SAEB"], 4315, yE)
+
+    # SB from Metal4 over SAEB's track to the input stack
+    common_gate(cell, 4825, 4825, narrow)
+    gate_contact(cell, 4825, yC, yn, 4710)
+    via3(cell, SB_X, yC)
+    box(cell, "metal3", SB_X - 145, yC - 100, 4595, yC + 100)
+    via2(cell, 4450, yC)
+    pad(cell, "metal2", 4450, yC, 200, 720)
+    via1(cell, 4450, yC, ACROSS)
+    box(cell, "metal1", 4450, yC - 105, 4710, yC + 105)
+    return cell, level, {"Q": yn, "SB_BOTTOM": yC}
 
 
 SENSE_RAILS = []
@@ -650,6 +665,10 @@ def draw_sense():
         SENSE_RAILS.extend(rails[-2:])
         top -= level["h"]
 
+    # SB from the latch to the output latch
+    x = SB_X + SENSE_SHIFT
+    box(cell, "metal4", x - 100, lines["SB_BOTTOM"] - 145, x + 100, lines["SB_TOP"] + 145)
+
     # rails joined by straps on Metal4
     for net, y in sorted(set(rails), key=lambda item: item[1]):
         x = STRAP[net] + SENSE_SHIFT
@@ -675,7 +694,7 @@ def draw_sense():
     # ports
     ports = {"RBL": ("metal2", BITLINE_X["RBL"], height - 200), "WBL": ("metal2", BITLINE_X["WBL"], height - 200),
              "WBLB": ("metal2", BITLINE_X["WBLB"], height - 200), "PREB": ("metal3", 300, lines["PREB"]),
-             "SAE": ("metal3", 300, lines["SAE"]), "Q": ("metal1", 645 + SENSE_SHIFT, lines["Q"]),
+             "SAE": ("metal3", 300, lines["SAE"]), "Q": ("metal1", 370 + SENSE_SHIFT, lines["Q"]),
              "VDD": ("metal1", 2500, 80), "VSS": ("metal1", 2500, height - 80)}
     for text, (name, x, y) in ports.items():
         label(cell, name, text, x, y)

@@ -451,8 +451,8 @@ def plot_trim_codes(results):
 # ----------------------------------------------------------------------------
 # layout
 # ----------------------------------------------------------------------------
-def kit_view():
-    """KLayout's view of the core with the kit's layer properties, and the core's box in um."""
+def kit_view(name=TOP):
+    """KLayout's view of one cell with the kit's layer properties, and the cell's box in um."""
     import klayout.lay as lay
 
     colours = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / LAYER_COLOURS
@@ -468,10 +468,17 @@ def kit_view():
     cell = view.active_cellview().cell
     if cell.name != TOP:
         raise PlotError(f"the top cell of {GDS} is {cell.name}, not {TOP}")
+    if name != TOP:
+        shown = view.active_cellview().layout().cell(name)
+        if shown is None:
+            raise PlotError(f"{GDS} has no cell {name}")
+        view.select_cell(shown.cell_index(), 0)
+        view.max_hier()
+        cell = shown
     return view, cell.dbbox()
 
 
-def render_plain(axes):
+def render_plain(axes, name=TOP):
     """Each drawing layer in a colour of its own, for a klayout module without its view."""
     import klayout.db as db
     import matplotlib
@@ -479,9 +486,9 @@ def render_plain(axes):
 
     layout = db.Layout()
     layout.read(str(GDS))
-    cell = layout.cell(TOP)
+    cell = layout.cell(name)
     if cell is None:
-        raise PlotError(f"{GDS} has no cell {TOP}")
+        raise PlotError(f"{GDS} has no cell {name}")
     drawing = sorted((info.layer, info.datatype, index) for index, info in
                      ((index, layout.get_info(index)) for index in layout.layer_indexes()) if info.datatype == 0)
     palette = matplotlib.colormaps["tab20"]
@@ -493,36 +500,40 @@ def render_plain(axes):
     return cell.dbbox()
 
 
-def plot_layout():
+def plot_layout(name=TOP, file="layout.png", title="Drawn core"):
     import matplotlib.image
 
     if not GDS.is_file():
         raise PlotError(f"no {GDS.relative_to(ROOT)}; run make layout")
     fig, axes = figure(5.2)
     try:
-        view, box = kit_view()
+        view, box = kit_view(name)
         how = "the kit's layer colours"
     except (ImportError, PlotError) as error:
         print(f"layout: no kit colours ({error}), so each layer is drawn in a plain colour", flush=True)
-        view, box, how = None, render_plain(axes), "a plain colour for each drawing layer"
+        view, box, how = None, render_plain(axes, name), "a plain colour for each drawing layer"
     axes.set_xlim(box.left, box.right)
     axes.set_ylim(box.bottom, box.top)
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title(f"Drawn core {TOP}, {box.width():.2f} um by {box.height():.2f} um, {how}")
+    axes.set_title(f"{title} {name}, {box.width():.2f} um by {box.height():.2f} um, {how}")
     fig.tight_layout(rect=(0, 0.02, 1, 1))
 
     # KLayout draws at the axes' own size in pixels, because a resampled hatch pattern no longer compresses
     if view is not None:
         fig.canvas.draw()
         extent = axes.get_window_extent()
-        image = BUILD / "layout-view.png"
+        image = BUILD / f"{name}-view.png"
         view.save_image_with_options(str(image), round(extent.width), round(extent.height), 0, 0, 0, box, False)
         axes.imshow(matplotlib.image.imread(image), extent=(box.left, box.right, box.bottom, box.top),
                     interpolation="nearest")
-    return save(fig, "layout.png", f"{GDS.relative_to(ROOT)} (make layout), top cell {TOP}",
-                [f"KLayout view of {GDS.relative_to(ROOT)}, top cell {TOP}, {how}"])
+    return save(fig, file, f"{GDS.relative_to(ROOT)} (make layout), cell {name}",
+                [f"KLayout view of {GDS.relative_to(ROOT)}, cell {name}, {how}"])
+
+
+def plot_layouts():
+    return [plot_layout(), plot_layout("dabram_tile", "tile.png", "Mirrored 2 x 2 tile of the bitcell,")]
 
 
 # ----------------------------------------------------------------------------
@@ -609,6 +620,12 @@ def main():
     BUILD.mkdir(parents=True, exist_ok=True)
     OUT.mkdir(parents=True, exist_ok=True)
 
+    # the drawings alone, without a simulation
+    if sys.argv[1:] == ["--layout"]:
+        for path in plot_layouts():
+            print(f"wrote {path.relative_to(ROOT)} ({path.stat().st_size} bytes)")
+        return 0
+
     # the long trim corners first, two runs at a time
     points = corners()
     with ThreadPoolExecutor(JOBS) as pool:
@@ -628,7 +645,7 @@ def main():
     typical = [result for result in trims if result["corner"] == "tt"]
     if not typical:
         raise PlotError("the corners hold no tt, where the read is shown")
-    written = [plot_butterfly(hold), plot_read(typical[0]), plot_trim_codes(trims), plot_layout(),
+    written = [plot_butterfly(hold), plot_read(typical[0]), plot_trim_codes(trims), *plot_layouts(),
                tables(trims, delays, hold)]
     for path in written:
         print(f"wrote {path.relative_to(ROOT)} ({path.stat().st_size} bytes)")

@@ -61,17 +61,17 @@ XFN2  S     SAED  FN  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p  as=0.0135
 * output latch, transparent while SAE is high
 * ----------------------------------------------------------------------------
 * input stage, QL follows S
-* 2x min, sets SAE to Q
-XIP1  IP    SB    VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.027p  as=0.102p  pd=0.48u ps=1.28u
-XIP2  QL    SAEB  IP  VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.102p  as=0.027p  pd=1.28u ps=0.48u
-* XIN1 and XLN share their VSS contact
-XIN1  IN    SB    VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.027p  as=0.057p  pd=0.48u ps=0.68u
-XIN2  QL    SAED  IN  VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p  as=0.027p  pd=1.28u ps=0.48u
+* read 1 pulls QL up on SAEB, 0.4 um keeps SAEB and SB light
+XIP1  IP    SB    VDD VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 ad=0.036p  as=0.136p  pd=0.58u ps=1.48u
+XIP2  QL    SAEB  IP  VDD sg13_lv_pmos w=0.40u l=0.13u ng=1 ad=0.136p  as=0.036p  pd=1.48u ps=0.58u
+* read 0 pulls QL down on SAED, the slow path, so as wide as QN
+XIN1  IN    SB    VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.054p  as=0.204p  pd=0.78u ps=1.88u
+XIN2  QL    SAED  IN  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p  as=0.054p  pd=1.88u ps=0.78u
 
 * storage inverter
-* drives the Q driver, fanout 2.4
-XLP   QLB   QL    VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p  as=0.153p  pd=1.58u ps=1.58u
-XLN   QLB   QL    VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p  as=0.057p  pd=1.28u ps=0.68u
+* drives the Q driver, fanout 2, and raises QLB on a read 0
+XLP   QLB   QL    VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.204p  as=0.204p  pd=1.88u ps=1.88u
+XLN   QLB   QL    VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p  as=0.102p  pd=1.28u ps=1.28u
 
 * hold feedback, on while SAE is low
 * min, never fights the input stage

@@ -48,10 +48,35 @@ The macro contains the following blocks, one SPICE subcircuit each in `spice/`.
 
 The layout script `layout/draw.py` draws dabram_bitcell, dabram_sense and dabram_wdrv, a mirrored 2 x 2 tile, the
 stack of cell, sense column and driver, and dabram_core (`make layout` writes `build/layout/dabram_core.gds`). The
-cell is mirrored in both axes so that neighbours share contacts, wells and rails, and its latch halves are drawn
-symmetric. Bitlines run vertically on Metal2, wordlines and VVDD horizontally on Metal3, and the sense column (three
-slices, 12.05 um tall) and the write driver abut the array's bottom edge at the cell's column pitch. The areas are
-given by the sign-off run below.
+cell is mirrored in both axes so that neighbours share contacts, wells and rails. Its latch is drawn mirrored, wiring
+included, and the read stack lies beside it, ending in the RBL contact. Bitlines run vertically on Metal2, wordlines
+and VVDD horizontally on Metal3, and the sense column (three slices, 12.05 um tall) and the write driver abut the
+array's bottom edge at the cell's column pitch. The write bitlines pass through the sense leaf to the driver, so the
+core cell itself holds no signal wire. Only rails face a neighbouring cell (VSS on Metal2 at the WBL edge, VSS and VDD
+on Metal1 and Metal3 at the horizontal edges), apart from the RBLs of mirrored columns, which lie 1.4 um apart. RBL
+keeps 0.6 um from every other Metal2 line of its cell.
+
+The cell and the core compare with the first drawing as follows. Capacitances are the wire of each net in Magic's
+flat extraction of the core, without junctions; the cell's couplings come from the cell's own extraction.
+
+| Item | First core | Redrawn core |
+|---|---|---|
+| Cell pitch | 4.91 um by 2.87 um, 14.09 um2 | 5.615 um by 2.48 um, 13.93 um2 |
+| RBL wire, one column | 19.02 fF | 8.46 fF |
+| SAE wire, 16 columns | 16.19 fF | 17.22 fF |
+| PREB wire, 16 columns | 16.07 fF | 16.73 fF |
+| WWL into QB and Q | 0.67 fF and 0.15 fF | 0.181 fF and 0.162 fF |
+| VVDD into QB and Q | 0.45 fF and 0.09 fF | 0.120 fF and 0.050 fF |
+| Largest flat-core excess over the leaves' sum | 116.6 % (WBL) | 1.96 % (VVDD0) |
+| Largest flat-core shortfall against the leaves' sum | 3.7 % (RWL15) | 4.14 % (SAE) |
+
+The plan aims at 8 um2 for the cell and does not gate it. The redrawn cell reaches 13.93 um2, because the pitch is
+set by three things. The three-slice sense column needs about 4.9 um of width, and a narrower one needs more slices,
+whose longer enable and latch wires made SAE to Q slower (2.69 ns for nine slices against 2.10 ns for three,
+doc/notes/drawn-core.md). RBL's 0.6 um clearance and the 1.4 um to the mirrored RBL add 0.7 um. The cross-coupled
+latch, with its wiring mirrored in logic rules, needs two rows of gate contacts between the NMOS and PMOS rows
+(doc/notes/redrawn-core.md). RBL's wire is still 0.46 fF over the plan's 8 fF, and VVDD still couples 2.4 times
+harder into QB than into Q (against 20 %). Both are listed in `signoff/pending`.
 
 ## 2 Results
 

@@ -48,7 +48,7 @@ them.
 | Slice | Devices | Height |
 |---|---|---|
 | latch (top, at the array) | PC, TN, TP, SN, SP, FN1, FN2, FP1, FP2 | 3.87 um |
-| enable | EN1 to EN3, EP1 to EP3, IN1, IN2, IP1, IP2 | 3.59 um |
+| enable | EN1 to EN3, EP1 to EP3, IN1, IN2, IP1, IP2 (section 4.4 moves IN and IP to the output slice) | 3.59 um |
 | output (bottom, at the driver) | HN1, HN2, HP1, HP2, LN, LP, QN, QP | 4.59 um |
 
 Three points made the floorplan routable:
@@ -78,6 +78,33 @@ SB 0.01 ns. SAED (3.79 fF, 0.55 fF of it to SAEB) is the net to shorten next, be
 height of the column and its jumper to IN2 crosses the enable slice. A variant that moved the HP2 contact into the
 gap of the output slice and the SAEDB track off the last enable gate cut SAED to 3.63 fF but raised SB to 2.95 fF
 and SAEDB to 1.61 fF, and gave 2.11 ns, so it was not kept.
+
+### 4.4 Output latch in one slice
+
+On the redrawn core the slices stand 0.28 um further right (doc/notes/redrawn-core.md) and SAE to Q at ss was
+2.13 ns. Read 0 is the slow read, and QL was its slowest stage (0.52 ns after SAED), because QL ran between two
+slices: the input stack sat in the enable slice and the hold stack and storage inverter in the output slice, which
+gave QL 2.13 fF of wire. The whole output latch now stands in the output slice beside the Q driver, where QL
+carries 1.16 fF and QLB 1.28 fF, and the enable slice holds only the enable chain and the ties. The wider column
+left room to widen IN1 and IN2 to 0.6 um, IP1 and IP2 to 0.4 um and LP to 0.6 um with no gain in height, because
+the Q driver sets the row. SAED enters at HP2 and reaches IN2 over a 1 um Metal3 jumper, SAEB lands on HN2 and
+IP2 directly, and SB reaches the input stack on Metal4, because RBL and SAEB hold the Metal2 under it.
+
+Three drawings were run at ss. The first gave 1.89 ns, because SAED and SAEB ran 0.265 um apart through two slices,
+switch in opposite directions and coupled 1.34 fF, and the SB line on Metal4 stood 0.21 um from the VDD strap. The
+second spread SAEB to 0.415 um from SAED and SB to 0.45 um from the strap and gave 1.83 ns. The third widened LP
+and gave 1.77 ns. Two slips were met on the way. SB's and SAEB's Via1 stood 0.22 um apart, which Magic merges into
+one contact (section 1), and LVS joined the two nets; SB now steps over SAEB's track on Metal3. Ties of 0.36 um by
+0.30 um and short via pads fell under the minimum Activ and Metal1 areas and were grown.
+
+The sense bench gave the following figures, in ns, before and after.
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Three slices, redrawn core | 1.37 | 2.13 | 0.30 | 1.49 | 1.25 |
+| Output latch in one slice | 1.17 | 1.77 | 0.26 | 1.24 | 1.08 |
+
+The latch's trip, its lead, the precharge time and the SAE load per column (2.09 fF at ss) hold.
 
 ## 5 Narrow gate lines short of the PCell's gate
 

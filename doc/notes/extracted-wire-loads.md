@@ -36,7 +36,10 @@ core, or the wire is counted twice.
 The write bitlines cross the sense column on Metal2 that belongs to the core, not to a leaf. Over the nine-slice
 column that wire was 5.3 fF on WBL and 5.8 fF on WBLB. Over the three-slice column the stack's extraction gives
 3.84 fF less on WBL and 2.26 fF less on WBLB, so the driver bench (bench/wdrv.sp), the write bench and the top level
-add 1.5 fF and 3.5 fF as `cparasitic` on each column's lines.
+added 1.5 fF and 3.5 fF as `cparasitic` on each column's lines. In the redrawn core the write bitlines run through
+the sense leaf, which extracts 1.15 fF on WBL and 2.58 fF on WBLB. The driver bench and the top level take that
+wire from the sense leaves themselves, and the write bench, which holds no sense column, places the same two figures
+as `cparasitic`.
 
 Inside the sense column the enable and latch nets carry the following extracted wire, most of it on the Metal2
 tracks and Metal3 jumpers that join the slices. The nine-slice column is given for comparison.

@@ -35,7 +35,8 @@ The devices that already carried junction values were brought onto the same conv
   edge. It is now w + 0.18 um.
 - The NAND3 and NAND2 pull-down stacks of the decoder gave their output and VSS ends as half of a shared contact,
   although no device shares them. They are now whole contacted ends (0.306p for the 0.9 um stacks).
-- In the sense column, XSN shares its VSS contact with XFN1, and XLN with XIN1. Both pairs are of equal width.
+- In the sense column, XSN shares its VSS contact with XFN1, and XLN shared one with XIN1 until the output latch was
+  redrawn in one slice (doc/notes/drawn-core.md, section 4.4). Both pairs were of equal width.
 
 The replica wordline's 32 gate loads have drain, source and bulk on VSS, so their junctions carry no charge. They are
 given contacted ends only so that no card is left on the default.

@@ -26,9 +26,11 @@ TOLERANCE = [".option method=gear reltol=5e-4 klu"]
 # stopped the function bench at ss; 1 Tohm on every node gives them a DC path. Standby keeps
 # TOLERANCE alone, because 1 Tohm adds 0.8 pA at every node held at VDD, a few nA in all.
 ACTIVE = [".option method=gear reltol=5e-4 rshunt=1e12 klu"]
-# The trapezoidal method rang on fast nodes at ff and flipped undriven cells in one step, so the
-# function benches take the Gear method, which the solver cross-check holds to the same bits.
-FUNCTION = ACTIVE
+# The function benches take the trapezoidal method. It rang and flipped undriven cells at ff with
+# 1 ns steps, but not at the 0.1 ns steps below, while Gear at this tolerance stopped on the
+# redrawn core at ff, 1.32 V, at a clock edge (doc/notes/latch-flips-under-trap.md). The solver
+# cross-check holds both methods at two tolerances to the same bits.
+FUNCTION = [".option method=trap reltol=5e-4 rshunt=1e12 klu"]
 # With 1 ns steps the solver stepped over the delay line's tap edges and the tie cell's slow
 # start, and then stopped; the whole-macro transients hold the step to their 0.1 ns print step.
 TRAN = "tran 0.1n {end:g}n 0 0.1n uic"

@@ -202,7 +202,9 @@ CORNER=tt`. Longer runs are kept out of CI and recorded in `doc/`:
 | `make pin-timing` | setup and hold at the pins and the minimum cycle at each corner | doc/pin-timing.rst |
 | `make solver-check` | the function bench at every corner under the trapezoidal and the Gear method, each at reltol 5e-4 and 1e-4 | doc/solver-check.rst |
 | `make random-sequence` | a seeded random sequence of 48 cycles of the whole macro at the kept code at every corner | doc/random-sequence.rst |
+| `make cap-corner` | the rows that drawn wire moves, at ss with every extracted capacitor of the leaves times 1.1 and at ff times 0.9 | doc/cap-corner.rst |
 | `make plots` | the datasheet's plots and trim tables (installs matplotlib into `build/venv`) | doc/plots/ |
+| `make plot-layout` | the drawings of the core and of the 2 x 2 tile alone, with no simulation | doc/plots/layout.png, doc/plots/tile.png |
 
 ## 5 Tools
 

@@ -59,3 +59,13 @@ The kit's `cparasitic` element multiplies its value by `cap_cpara`, which is 0.9
 extracted netlists hold plain capacitors of fixed value, the same file at every corner, so the drawn wire loads do not
 follow the capacitance corner. At ss with cap_wcs the drawn wire is about 10 % light, and at ff with cap_bcs about
 10 % heavy, compared with the schematic's treatment.
+
+The key `extracted` (`signoff help drawn`) would sign off a netlist of the project's own in place of Magic's, but it
+takes one file for every corner and plain numbers only. Tried on the sense leaf, a capacitor written as
+`{1.3344e-16*cap_cpara}` was refused with "cannot read the value", the kit's `cparasitic` in its place with "is no kit
+device, resistor or capacitor", and a path holding `{corner}` was not expanded. The row extracted_cap_corner in
+signoff/pending stays open with a 'tool:' reason. The crossing of the schematic blocks against the opposite
+capacitance corner (doc/crossings.rst) moves the decoder's and the control's estimated wires but no drawn wire, so it
+does not stand for the drawn leaves. `make cap-corner` does: scripts/scale_caps.py scales every capacitor of the three
+extracted leaves by 1.1 and by 0.9, and two configurations under records/ run the rows that drawn wire moves at ss
+on the first copies and at ff on the second (doc/cap-corner.rst).

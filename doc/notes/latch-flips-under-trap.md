@@ -48,3 +48,14 @@ reltol 5e-4.
 The 1 ns step had been chosen to save CPU time. The smaller step costs about a fifth more on the function bench (the
 200 ns cut at ff took 262 s of CPU time at 1 ns and 318 s at 0.1 ns under the trapezoidal method, 367 s under Gear
 at 1 ns).
+
+## 4 Gear stops on the redrawn core
+
+On the redrawn core, with the output latch in one slice, the function bench under Gear at reltol 5e-4 and 0.1 ns
+steps stopped at ff, 1.32 V, 70 C with "timestep too small" at 331.02 ns, at the rising clock edge of the third read
+(commit d6aaf89, in the clean-clone sign-off run and again in `signoff sim` by hand, at the same time point both
+times). The same deck at that corner ran to the end and read all 128 bits with no cell flipped under Gear at reltol
+1e-4, under Gear at reltol 5e-4 with 0.05 ns steps, and under the trapezoidal method at reltol 5e-4 with 0.1 ns
+steps. The stop is the solver's and not the circuit's, so the function benches and the random sequence now take the
+trapezoidal method at reltol 5e-4 and 0.1 ns, which costs the least of the three. The read energy and write benches
+keep Gear. The solver cross-check was run again on the redrawn core (doc/solver-check.rst).

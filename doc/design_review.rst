@@ -409,6 +409,34 @@ the decoder, delay line and control as schematics unless a row says otherwise.
      - ``make random-sequence`` (seed 2718, 48 cycles, code 001)
      - 416 of 416 bits read right and no cell flipped at all five corners
        (doc/random-sequence.rst).
+   * - D4, D5, D6
+     - Magic's extraction of the flat core and of each leaf, commit d6aaf89
+       (``signoff extract``; scripts/coupling.py)
+     - Largest excess of a signal net's flat capacitance over its leaves'
+       sum 1.96 % (VVDD0), largest shortfall 4.70 % (SAE), against 116.6 %
+       (WBL) and 3.7 % on the first core. RBL wire 8.43 fF a column against
+       19.02 fF. WWL into QB and Q 0.181 fF and 0.162 fF, VVDD 0.120 fF and
+       0.050 fF.
+   * - D4, D5, D7
+     - Clean-clone sign-off run of commit e9772b7
+     - coupling_over 1.96 %, coupling_under 4.70 %; wdrv_edge 0.69 ns at ss
+       with the neighbour written opposite; read energy 0.869 pJ at tt
+       (doc/notes/read-energy.md); sae_to_q 1.77 ns at ss.
+   * - D7
+     - ``signoff run --only pex`` on copies of dabram_sense.toml whose
+       ``extracted`` names a netlist with one capacitor as an expression, the
+       same with the kit's cparasitic, and a path holding ``{corner}``
+     - Refused with "cannot read the value", "is no kit device, resistor or
+       capacitor" and "there is no file build/refuse/{corner}.spice".
+   * - D7
+     - ``make cap-corner`` on commit e9772b7
+     - All 12 rows pass: at ss with capacitors times 1.1, read access
+       15.04 ns, sense margin 7.78 ns, SAE to Q 1.83 ns, driver edge
+       0.74 ns, write 0.98 ns, column spread 0.26 ns (doc/cap-corner.rst).
+   * - D15
+     - The kit's DRC deck (``signoff run --only drc``) and
+       scripts/kit_rules.py on the core with the wide-strap fault applied
+     - The deck passes, and the script finds one place.
    * - D13
      - ``make trim-hold`` on commit 079438a
      - Kept code read at 20 of 20 points; least margin past the latch's

@@ -113,7 +113,9 @@ def judge(row, corner, values, runs_found, wire_problem):
         return failed("signoff gave no figure")
     if wire_problem:
         return failed(wire_problem)
-    if other := sorted({netlist for _, _, netlist in values if netlist != "configured"}):
+    # signoff labels a run "schematic" when any block in it is one, as the decoder, delay line and
+    # control are in the mixed benches; the drawn leaves' scaling is checked from the run folder
+    if other := sorted({netlist for _, _, netlist in values if netlist not in ("configured", "schematic")}):
         return failed(f"simulated on the {' and '.join(other)} netlist, not the scaled one")
     if any(where.split(" ", 1)[0].rstrip(",") != corner for where, _, _ in values):
         return failed(f"a figure comes from a corner other than {corner}")

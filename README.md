@@ -57,62 +57,63 @@ on Metal1 and Metal3 at the horizontal edges), apart from the RBLs of mirrored c
 keeps 0.6 um from every other Metal2 line of its cell.
 
 The cell and the core compare with the first drawing as follows. Capacitances are the wire of each net in Magic's
-flat extraction of the core, without junctions; the cell's couplings come from the cell's own extraction.
+flat extraction of the core at commit d6aaf89, without junctions; the cell's couplings come from the cell's own
+extraction.
 
 | Item | First core | Redrawn core |
 |---|---|---|
 | Cell pitch | 4.91 um by 2.87 um, 14.09 um2 | 5.615 um by 2.48 um, 13.93 um2 |
-| RBL wire, one column | 19.02 fF | 8.46 fF |
-| SAE wire, 16 columns | 16.19 fF | 17.22 fF |
-| PREB wire, 16 columns | 16.07 fF | 16.73 fF |
+| RBL wire, one column | 19.02 fF | 8.43 fF |
+| SAE wire, 16 columns | 16.19 fF | 15.35 fF |
+| PREB wire, 16 columns | 16.07 fF | 15.36 fF |
 | WWL into QB and Q | 0.67 fF and 0.15 fF | 0.181 fF and 0.162 fF |
 | VVDD into QB and Q | 0.45 fF and 0.09 fF | 0.120 fF and 0.050 fF |
 | Largest flat-core excess over the leaves' sum | 116.6 % (WBL) | 1.96 % (VVDD0) |
-| Largest flat-core shortfall against the leaves' sum | 3.7 % (RWL15) | 4.14 % (SAE) |
+| Largest flat-core shortfall against the leaves' sum | 3.7 % (RWL15) | 4.70 % (SAE) |
 
 The plan aims at 8 um2 for the cell and does not gate it. The redrawn cell reaches 13.93 um2, because the pitch is
 set by three things. The three-slice sense column needs about 4.9 um of width, and a narrower one needs more slices,
 whose longer enable and latch wires made SAE to Q slower (2.69 ns for nine slices against 2.10 ns for three,
 doc/notes/drawn-core.md). RBL's 0.6 um clearance and the 1.4 um to the mirrored RBL add 0.7 um. The cross-coupled
 latch, with its wiring mirrored in logic rules, needs two rows of gate contacts between the NMOS and PMOS rows
-(doc/notes/redrawn-core.md). RBL's wire is still 0.46 fF over the plan's 8 fF, and VVDD still couples 2.4 times
+(doc/notes/redrawn-core.md). RBL's wire is still 0.43 fF over the plan's 8 fF, and VVDD still couples 2.4 times
 harder into QB than into Q (against 20 %). Both are listed in `signoff/pending`.
 
 ## 2 Results
 
-The figures below come from the sign-off run that `make check` made on a clean clone of commit ec39e66 (`signoff run`
-on every configuration in `signoff/`). "Mixed" marks runs of the drawn bitcell, sense column and write driver
-extracted together with the decoder, delay line and control as schematics. The models configuration dabram ended
-SIGNOFF PASS on all 24 rows and all four planted faults, and so did dabram_bitcell, dabram_core and dabram_wdrv.
-dabram_sense ended SIGNOFF OPEN with only its pending row sae_to_q. Every whole-macro bench runs at trim code 001,
-the code that the trim search keeps at every corner.
+The figures below come from the sign-off run that `make check` made on a clean clone of commit e9772b7 (`signoff run`
+on every configuration in `signoff/`), on the redrawn core. "Mixed" marks runs of the drawn bitcell, sense column and
+write driver extracted together with the decoder, delay line and control as schematics. The models configuration
+dabram ended SIGNOFF PASS on all 24 rows and all four planted faults, and so did dabram_bitcell, dabram_core,
+dabram_sense and dabram_wdrv. Every whole-macro bench runs at trim code 001, the code that the trim search keeps at
+every corner.
 
 | Row | Figure | Limit | Result | Where | From |
 |---|---|---|---|---|---|
 | function_tt | whole macro, bits read back right | 128 | 128 | tt | mixed |
 | function | the same at every corner | 128 | 128 at all five | all | mixed |
 | function_cells | cells of all 256 holding a wrong value at the end of the function run | 0 | 0 at all five | all | mixed |
-| read_access | read access at 0.8 V after trim, code held from 27 C | 20 ns max | 15.34 ns | ss, 0 C | mixed |
-| sense_margin | SAE past the RBL trip after trim | 2 ns min | 3.99 ns | ff at 0.8 V, 0 C | mixed |
-| sense_margin_decision | SAE past the deciding latch's own earliest decision (printed) | none | 3.83 ns | ff at 0.8 V, 0 C | mixed |
-| sense_margin_pretrim | the same as sense_margin at code 011 (printed) | none | 9.59 ns | ff at 0.8 V, 0 C | mixed |
-| read_access_0v7 | read access at 0.7 V (stretch) | 40 ns max | 16.42 ns | tt | mixed |
-| hold_snm | hold SNM at 0.8 V, mean - 3 sigma of 30 | 80 mV min | 288.7 mV | fs | drawn cell (DC) |
-| hold_snm_0v6 | hold SNM at 0.6 V, 70 C (stretch) | 40 mV min | 221.5 mV | ff | drawn cell (DC) |
-| write_time | row write with VVDD floating, mean + 3 sigma of 30 | 10 ns max | 0.79 ns | sf, 0 C | mixed |
+| read_access | read access at 0.8 V after trim, code held from 27 C | 20 ns max | 15.05 ns | ss, 0 C | mixed |
+| sense_margin | SAE past the RBL trip after trim | 2 ns min | 4.29 ns | ff at 0.8 V, 0 C | mixed |
+| sense_margin_decision | SAE past the deciding latch's own earliest decision (printed) | none | 4.31 ns | ff at 0.8 V, 0 C | mixed |
+| sense_margin_pretrim | the same as sense_margin at code 011 (printed) | none | 9.96 ns | ff at 0.8 V, 0 C | mixed |
+| read_access_0v7 | read access at 0.7 V (stretch) | 40 ns max | 15.96 ns | tt | mixed |
+| hold_snm | hold SNM at 0.8 V, mean - 3 sigma of 30 | 80 mV min | 295.7 mV | fs | drawn cell (DC) |
+| hold_snm_0v6 | hold SNM at 0.6 V, 70 C (stretch) | 40 mV min | 223.0 mV | ff | drawn cell (DC) |
+| write_time | row write with VVDD floating, mean + 3 sigma of 30 | 10 ns max | 0.67 ns | sf, 0 C | mixed |
 | write_margin | WBL level that flips a stored 1 (rating) | none | 128.6 mV, 194.6 mV at tt | lowest of five corners | drawn cell (DC) |
-| standby_current | clock stopped, worse data polarity | 40 nA max | 19.78 nA | tt | mixed |
-| read_energy | 16 bitlines discharge, 16 outputs toggle | 1 pJ max | 0.941 pJ | tt | mixed |
-| bitcell_area | drawn cell (printed) | none | 14.52 um2 | | layout |
+| standby_current | clock stopped, worse data polarity | 40 nA max | 19.86 nA | tt | mixed |
+| read_energy | 16 bitlines discharge, 16 outputs toggle | 1 pJ max | 0.869 pJ | tt | mixed |
+| bitcell_area | drawn cell's bounding box (printed); the pitch is 13.93 um2 | none | 19.50 um2 | | layout |
 | rowdec_decode | only the addressed RWL, WWL and header respond | 768 | 768 | every corner | schematic |
 | sedelay_step_floor | shortest trim step at 0.8 V | 2.6 ns min | 2.84 ns | ff, 0 C | schematic |
 | sedelay_over_vdd | highest inner node of the delay line above VDD, 0.8 V and 1.32 V | 0.1 V max | 0.074 V | ss at 0.8 V, 0 C | schematic |
 | sedelay_under_vss | lowest inner node of the delay line below VSS, 0.8 V and 1.32 V | 0.1 V max | 0.071 V | fs at 1.32 V, 0 C | schematic |
-| column_spread | sigma of RWL to the earliest deciding SAE, 30 samples | 0.49 ns max | 0.117 ns | ff at 0.8 V, 0 C | extracted leaves |
-| preb_lead | PREB at 50 % ahead of RWL15 at 50 % | 0 ns min | 0.75 ns | ff at 0.8 V, 70 C | mixed |
-| kit_rules_lu_b | farthest N+ point from a substrate tie | 20 um max | 4.56 um | core | layout |
+| column_spread | sigma of RWL to the earliest deciding SAE, 30 samples | 0.49 ns max | 0.070 ns | ff at 0.8 V, 0 C | extracted leaves |
+| preb_lead | PREB at 50 % ahead of RWL15 at 50 % | 0 ns min | 0.79 ns | ff at 0.8 V, 70 C | mixed |
+| kit_rules_lu_b | farthest N+ point from a substrate tie | 20 um max | 5.03 um | core | layout |
 | kit_rules_wide_space | lines closer than the wide-line rule | 0 | 0 | core | layout |
-| model_agreement | model access against the transistors' after each trims itself | 15 % max | 3.85 % | sf | model and mixed |
+| model_agreement | model access against the transistors' after each trims itself | 15 % max | 4.07 % | ff | model and mixed |
 | bist_bench | self-test against the model and six faulty memories | 0 failures | 0 | | model, Icarus |
 | bist_reset | wrapper outputs unknown after a two-cycle reset | 0 | 0 | | model, Icarus |
 | bist_setup_slack | routed self-test logic, 10 ns clock, 5 % derate | 0 ns min | 2.44 ns | slow Liberty corner | OpenROAD flow |
@@ -124,31 +125,52 @@ The drawn leaves have their own configurations. Each shows zero DRC errors and a
 
 | Configuration | Row | Limit | Result | Verdict |
 |---|---|---|---|---|
-| dabram_bitcell | hold SNM of the drawn cell, mean - 3 sigma of 30 | 80 mV min | 323.5 mV at tt | PASS |
-| dabram_sense | SAE to Q into 10 fF, 16-cell column | 2 ns max | 2.10 ns at ss (pending) | OPEN |
-| dabram_wdrv | slowest WBL or WBLB edge into 16 cells | 1 ns max | 0.82 ns at ss | PASS |
-| dabram_core | core area; the core writes and reads one row | 9000 um2 max; 16 bits | 4949.8 um2; 16 bits at tt | PASS |
+| dabram_bitcell | hold SNM of the drawn cell, mean - 3 sigma of 30 | 80 mV min | 327.9 mV at tt | PASS |
+| dabram_sense | SAE to Q into 10 fF, 16-cell column | 2 ns max | 1.77 ns at ss | PASS |
+| dabram_wdrv | slowest WBL or WBLB edge into 16 cells, the neighbour column written opposite | 1 ns max | 0.69 ns at ss | PASS |
+| dabram_core | core area; the core writes and reads one row | 9000 um2 max; 16 bits | 5104.3 um2; 16 bits at tt | PASS |
+| dabram_core | largest excess and shortfall of a signal net's flat-core capacitance against its leaves' sum | 5 % max each | 1.96 % (VVDD0) and 4.70 % (SAE) | PASS |
 
-All four planted faults are caught: the decoder's predecode slip by rowdec_decode (762 of 768 lines), the layout's
-wide-line slip by kit_rules_wide_space (240 places), the delay line's short step load by sedelay_step_floor
-(0.70 ns at ff, 70 C, and all 10 of its points below 2.6 ns), which moves every model delay from code 011 up, and the
-self-test's swapped descending elements by bist_bench. The kit's own DRC deck does not flag two wide lines too close
-(doc/notes/kit-drc-gaps.md), which the project's rule script measures.
+The coupling rows (scripts/coupling.py) add, for every signal net of the flat core, every capacitor on it and its
+drain and source junctions, and compare the sum with the same over the leaves that hold the net. The shortfall on
+SAE is the fringe at the two ends of each sense leaf's SAE line, which the leaf counts and the abutted core does
+not.
+
+The redrawn core compares with the first as follows, both from clean-clone sign-off runs (the first core from
+commit ec39e66).
+
+| Row | First core | Redrawn core |
+|---|---|---|
+| hold_snm, mean - 3 sigma | 288.7 mV (fs) | 295.7 mV (fs) |
+| write_time, mean + 3 sigma | 0.79 ns (sf, 0 C) | 0.67 ns (sf, 0 C) |
+| read_access | 15.34 ns (ss, 0 C) | 15.05 ns (ss, 0 C) |
+| sense_margin | 3.99 ns (ff, 0 C) | 4.29 ns (ff, 0 C) |
+| column_spread | 0.117 ns | 0.070 ns |
+| standby_current | 19.78 nA | 19.86 nA |
+| read_energy | 0.941 pJ | 0.869 pJ |
+| SAE to Q at ss | 2.10 ns | 1.77 ns |
+| wdrv_edge at ss | 0.82 ns (no neighbour) | 0.69 ns (neighbour written opposite) |
+| core area | 4949.8 um2 | 5104.3 um2 |
+
+All four planted faults are caught: the decoder's predecode slip by rowdec_decode, the layout's wide-strap slip by
+kit_rules_wide_space, the delay line's short step load by sedelay_step_floor, and the self-test's swapped descending
+elements by bist_bench. The layout fault draws the VDD and VSS straps on Metal2 at the core's left edge 0.4 um wide
+and 0.22 um apart. The kit's own DRC deck passes that core (it checks a line beside one wide line, not two wide lines
+side by side, doc/notes/kit-drc-gaps.md), and the project's rule script finds it. The first layout fault, a read
+wordline strap beside the shared VSS rail, was flagged by the kit's deck as well (M1.e, as the review of the drawn
+macro found, case D15) and has no counterpart in the redrawn cell, whose strap is shorter than the 1 um run of the
+wide-line rule (doc/notes/redrawn-core.md).
 
 Code 000 already reads correctly at every corner, so the trim search keeps code 001, the first correct code plus its
-guard step. Standby splits as follows at tt with ones written last: control 7.68 nA, decoder 3.43 nA, array 3.29 nA,
-delay line 1.75 nA, sense and write columns 3.62 nA (18.79 nA with zeros written last). Read energy at code 001 is
-0.941 pJ, because every read bitline carries about 19 fF of drawn wire against the 3.2 fF estimated, and the delay
-line's pulse takes about 0.3 pJ. No inner node of the delay line passes a rail by more than 0.1 V at either supply
-(doc/notes/sedelay-design.md). The margin past the latch's own decision is 1.80 ns at ff, 1.32 V, 0 C with the 0.8 V
-code, 0.03 ns more than the margin past the trip, because at 1.32 V the latch decides just before RBL reaches its DC
-trip (doc/trim-hold.rst). The crossings of the operating ranges, the trim search under mismatch (30 of 30 samples,
-kept margin 3.645 ns at worst) and the production code held over temperature and supply (20 of 20 points read) are
-recorded in doc/crossings.rst, doc/trim-mismatch.rst and doc/trim-hold.rst. The function bench under both integration methods at
-two tolerances read the same 128 bits with no cell flipped in all 20 runs (doc/solver-check.rst), and a seeded
-random sequence of 48 cycles read all 416 bits right with no cell flipped at every corner (doc/random-sequence.rst). The crossings and the trim search under
-mismatch were recorded before the delay line, the junction areas and the kept code of the whole-macro benches changed
-and have not been run again.
+guard step. Read energy at code 001 is 0.869 pJ; the read_energy bench prints each block's share from split
+supplies, and doc/notes/read-energy.md compares them with the plan's 0.85 pJ budget, which is missed by 2 %. No inner
+node of the delay line passes a rail by more than 0.1 V at either supply (doc/notes/sedelay-design.md). The rows that
+drawn wire moves were run again at ss with every extracted capacitor of the leaves times 1.1 and at ff times 0.9,
+because Magic's netlists hold fixed capacitors at every corner (doc/cap-corner.rst). The function bench under both
+integration methods at two tolerances is recorded in doc/solver-check.rst. The crossings of the operating ranges,
+the trim search under mismatch, the production code held over temperature and supply, and the seeded random sequence
+(doc/crossings.rst, doc/trim-mismatch.rst, doc/trim-hold.rst, doc/random-sequence.rst) were recorded on the first
+core and have not been run again on the redrawn one.
 
 ## 3 Model and self-test
 
@@ -223,16 +245,19 @@ CORNER=tt`. Longer runs are kept out of CI and recorded in `doc/`:
 
 ## 6 Bench CPU time
 
-The clean-clone `make check` above printed 10,274 s of user and 62 s of system CPU time (172 CPU-minutes) and
-1,672 s of wall time on this machine's 8 cores, shared with the solver cross-check and the random sequence running at
-a lower priority, which is about 86 minutes on 2 cores before sharing. The function, write and sedelay rows below were
-read from that run's simulator processes, sampled every 15 s, so they are lower bounds. The other rows were timed
-earlier with `/usr/bin/time` on `signoff sim`, before the macro decks moved to the KLU solver, and are given as user
-CPU time.
+The clean-clone `make check` of commit e9772b7 printed 11,319 s of user and 74 s of system CPU time (190 CPU-minutes)
+and 2,075 s of wall time on this machine's 8 cores, shared with the solver cross-check running at a lower priority,
+which is about 95 minutes on 2 cores before sharing. The clean-clone run of the first core (commit ec39e66) printed
+172 CPU-minutes; the redrawn core adds the coupling bench (seconds), a second column of cells and sense leaf in the
+driver's bench, and a second layout fault, whose rerun of the rule script takes seconds. The rows below were timed on
+the first core. The function, write and sedelay rows were read from that run's simulator processes, sampled every
+15 s, so they are lower bounds. The other rows were timed earlier with `/usr/bin/time` on `signoff sim`, before the
+macro decks moved to the KLU solver, and are given as user CPU time. The function benches now take the trapezoidal
+method (doc/notes/latch-flips-under-trap.md) and were not timed on their own again.
 
 | Bench | Circuit | Runs | CPU time |
 |---|---|---|---|
-| function | whole macro, 12 cycles and a 100 ns pause, Gear method, 0.1 ns steps, KLU | five corners | 58 min |
+| function | whole macro, 12 cycles and a 100 ns pause, 0.1 ns steps, KLU (Gear method when timed) | five corners | 58 min |
 | trim | worst columns and accessed row, decoder, delay line, control | 11 points | about 4 min a point |
 | column | one read column, trip by DC sweep, 9 transients | 30 samples at ff | 10.0 min |
 | write | one row, one column, decoder, control; RBL tied to VDD | 60 samples | about 20 s a sample |

@@ -69,3 +69,9 @@ capacitance corner (doc/crossings.rst) moves the decoder's and the control's est
 does not stand for the drawn leaves. `make cap-corner` does: scripts/scale_caps.py scales every capacitor of the three
 extracted leaves by 1.1 and by 0.9, and two configurations under records/ run the rows that drawn wire moves at ss
 on the first copies and at ff on the second (doc/cap-corner.rst).
+
+In the record of the redrawn core, every row passed at both scaled corners. At ss the read access came out 0.012 ns
+shorter with the capacitors times 1.1 (15.035 ns) than in the sign-off run with Magic's own values (15.047 ns): the
+bitline trip moved 0.13 ns later, as expected, but SAE came 0.06 ns earlier (13.362 ns against 13.421 ns after CLK at
+0 C, code 001 in both). The delay line is a schematic and its wire loads are the same in both runs, so the earlier SAE
+is not explained by the scaled leaves; it was not looked into further.

@@ -54,7 +54,8 @@ and VVDD horizontally on Metal3, and the sense column (three slices, 12.05 um ta
 array's bottom edge at the cell's column pitch. The write bitlines pass through the sense leaf to the driver, so the
 core cell itself holds no signal wire. Only rails face a neighbouring cell (VSS on Metal2 at the WBL edge, VSS and VDD
 on Metal1 and Metal3 at the horizontal edges), apart from the RBLs of mirrored columns, which lie 1.4 um apart. RBL
-keeps 0.6 um from every other Metal2 line of its cell.
+keeps 0.6 um from every other Metal2 line of its cell. The drawings of the core and of the 2 x 2 tile are
+doc/plots/layout.png and doc/plots/tile.png (`make plot-layout`).
 
 The cell and the core compare with the first drawing as follows. Capacitances are the wire of each net in Magic's
 flat extraction of the core at commit d6aaf89, without junctions; the cell's couplings come from the cell's own
@@ -81,8 +82,8 @@ harder into QB than into Q (against 20 %). Both are listed in `signoff/pending`.
 
 ## 2 Results
 
-The figures below come from the sign-off run that `make check` made on a clean clone of commit e9772b7 (`signoff run`
-on every configuration in `signoff/`), on the redrawn core. "Mixed" marks runs of the drawn bitcell, sense column and
+The figures below come from the sign-off run that `make check` made on a clean clone of commit 7ab6888 (`signoff run`
+on every configuration in `signoff/`), on the redrawn core; the run of commit e9772b7 gave the same figures. "Mixed" marks runs of the drawn bitcell, sense column and
 write driver extracted together with the decoder, delay line and control as schematics. The models configuration
 dabram ended SIGNOFF PASS on all 24 rows and all four planted faults, and so did dabram_bitcell, dabram_core,
 dabram_sense and dabram_wdrv. Every whole-macro bench runs at trim code 001, the code that the trim search keeps at
@@ -245,9 +246,10 @@ CORNER=tt`. Longer runs are kept out of CI and recorded in `doc/`:
 
 ## 6 Bench CPU time
 
-The clean-clone `make check` of commit e9772b7 printed 11,319 s of user and 74 s of system CPU time (190 CPU-minutes)
-and 2,075 s of wall time on this machine's 8 cores, shared with the solver cross-check running at a lower priority,
-which is about 95 minutes on 2 cores before sharing. The clean-clone run of the first core (commit ec39e66) printed
+The clean-clone `make check` of commit 7ab6888 printed 10,777 s of user and 78 s of system CPU time (181 CPU-minutes)
+and 1,679 s of wall time on this machine's 8 cores, shared with the solver cross-check running at a lower priority,
+which is about 90 minutes on 2 cores before sharing. The run of commit e9772b7 printed 190 CPU-minutes, shared the
+same way. The clean-clone run of the first core (commit ec39e66) printed
 172 CPU-minutes; the redrawn core adds the coupling bench (seconds), a second column of cells and sense leaf in the
 driver's bench, and a second layout fault, whose rerun of the rule script takes seconds. The rows below were timed on
 the first core. The function, write and sedelay rows were read from that run's simulator processes, sampled every

@@ -405,6 +405,11 @@ the decoder, delay line and control as schematics unless a row says otherwise.
      - ``make solver-check`` on commit 16eb0fc
      - All 20 runs (trapezoidal and Gear, reltol 5e-4 and 1e-4, five
        corners) read the same 128 bits, and no cell flipped.
+   * - D1
+     - ``make solver-check`` on commit 02337a1 (redrawn core)
+     - 19 of 20 runs read the same 128 bits with no cell flipped; Gear at
+       reltol 5e-4 stopped at ff at 331.02 ns, so the function benches take
+       the trapezoidal method (doc/notes/latch-flips-under-trap.md).
    * - D2
      - ``make random-sequence`` (seed 2718, 48 cycles, code 001)
      - 416 of 416 bits read right and no cell flipped at all five corners

@@ -19,12 +19,18 @@ from measure import MeasureError, read_values  # noqa: E402
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 SETTINGS = ("trap_5e4", "trap_1e4", "gear_5e4", "gear_1e4")
 READ = re.compile(r"(?m)^read cycle \d+ address (\d+) expect (\d+) word (\d+) lost \d+\s*$")
+# After an aborted transient the control block still measures the vectors up to the stop, so
+# the figures and words it prints then are not the run's.
+ABORTED = re.compile(r"simulation\(s\) aborted|Timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
 
 
 def run(log):
     """What one function run shows: its figures, or None for each where the run stopped before
-    printing it or printed it garbled, and the words read, in order."""
+    printing it or printed it garbled, the words read, in order, and the time of a stop."""
     text = log.read_text(errors="replace")
+    if aborted := ABORTED.findall(text):
+        times = [float(found) for found in aborted if found]
+        return {"bits_ok": None, "cells_flipped": None, "reads": [], "stop_ns": times[0] * 1e9 if times else None}
     try:
         values = read_values(text)
     except MeasureError:
@@ -33,6 +39,7 @@ def run(log):
         "bits_ok": values.get("bits_ok"),
         "cells_flipped": values.get("cells_flipped"),
         "reads": [tuple(int(word) for word in found) for found in READ.findall(text)],
+        "stop_ns": None,
     }
 
 
@@ -57,7 +64,9 @@ def differences(found):
     for corner in CORNERS:
         for setting in SETTINGS:
             result = found[(corner, setting)]
-            if result["bits_ok"] is None or result["cells_flipped"] is None:
+            if result["stop_ns"] is not None:
+                lines.append(f"{corner}, {setting}: the transient stopped at {result['stop_ns']:.2f} ns")
+            elif result["bits_ok"] is None or result["cells_flipped"] is None:
                 lines.append(f"{corner}, {setting}: the run stopped after {len(result['reads'])} reads")
             elif result["cells_flipped"]:
                 lines.append(f"{corner}, {setting}: {result['cells_flipped']:g} cells flipped")
@@ -93,7 +102,7 @@ def table(found, commit):
         " the value expected from its starting state and the writes.",
         "",
         ("All 20 runs read the same 128 bits, every one right, and no cell flipped." if agree else
-         f"The runs disagree or miss in {len(misses)} places, listed after the table."),
+         f"The runs disagree or miss in {len(misses)} place{'s' * (len(misses) != 1)}, listed after the table."),
         "",
         "The table gives bits read right (of 128) and cells flipped (of 256) for each run.",
         "",

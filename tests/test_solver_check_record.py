@@ -66,3 +66,15 @@ def test_an_unknown_folder_fails(tmp_path):
     (tmp_path / "solver_trap_2e4" / "tt" / "run.log").write_text(GOOD)
     with pytest.raises(record.MeasureError):
         record.runs(tmp_path)
+
+
+def test_figures_printed_after_an_aborted_transient_are_not_taken(tmp_path):
+    aborted = ("doAnalyses: TRAN:  Timestep too small; time = 3.31023e-07, timestep = 1.25e-22: trouble with node \"wen\"\n"
+               "tran simulation(s) aborted\n"
+               "read cycle 4 address 0 expect 21845 word 0 lost 16\nbits_ok = 32\ncells_flipped = 256\n")
+    lay(tmp_path, changes={("ff", "gear_5e4"): aborted})
+    found = record.runs(tmp_path)
+    assert found[("ff", "gear_5e4")]["bits_ok"] is None and found[("ff", "gear_5e4")]["reads"] == []
+    lines = record.differences(found)
+    assert lines == ["ff, gear_5e4: the transient stopped at 331.02 ns"]
+    assert "stopped" in record.table(found, "abc1234")

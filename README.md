@@ -167,8 +167,10 @@ guard step. Read energy at code 001 is 0.869 pJ; the read_energy bench prints ea
 supplies, and doc/notes/read-energy.md compares them with the plan's 0.85 pJ budget, which is missed by 2 %. No inner
 node of the delay line passes a rail by more than 0.1 V at either supply (doc/notes/sedelay-design.md). The rows that
 drawn wire moves were run again at ss with every extracted capacitor of the leaves times 1.1 and at ff times 0.9,
-because Magic's netlists hold fixed capacitors at every corner (doc/cap-corner.rst). The function bench under both
-integration methods at two tolerances is recorded in doc/solver-check.rst. The crossings of the operating ranges,
+because Magic's netlists hold fixed capacitors at every corner (doc/cap-corner.rst). The function bench ran at every corner
+under both integration methods at reltol 5e-4 and 1e-4 (doc/solver-check.rst): 19 of the 20 runs read all 128 bits
+with no cell flipped, and Gear at reltol 5e-4 stopped at ff at a clock edge, which is why the function benches take
+the trapezoidal method (doc/notes/latch-flips-under-trap.md). The crossings of the operating ranges,
 the trim search under mismatch, the production code held over temperature and supply, and the seeded random sequence
 (doc/crossings.rst, doc/trim-mismatch.rst, doc/trim-hold.rst, doc/random-sequence.rst) were recorded on the first
 core and have not been run again on the redrawn one.

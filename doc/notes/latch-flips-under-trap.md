@@ -58,4 +58,8 @@ times). The same deck at that corner ran to the end and read all 128 bits with n
 1e-4, under Gear at reltol 5e-4 with 0.05 ns steps, and under the trapezoidal method at reltol 5e-4 with 0.1 ns
 steps. The stop is the solver's and not the circuit's, so the function benches and the random sequence now take the
 trapezoidal method at reltol 5e-4 and 0.1 ns, which costs the least of the three. The read energy and write benches
-keep Gear. The solver cross-check was run again on the redrawn core (doc/solver-check.rst).
+keep Gear. The solver cross-check was run again on the redrawn core (`make solver-check` on commit 02337a1,
+doc/solver-check.rst): 19 of the 20 runs read all 128 bits with no cell flipped, and Gear at reltol 5e-4 stopped at ff
+at the same 331.02 ns. Before this record the script took the figures that ngspice's control block still prints
+after an aborted transient (32 bits, 256 cells, measured on the vectors up to the stop); it now writes such a run
+down as stopped.

@@ -423,7 +423,7 @@ the decoder, delay line and control as schematics unless a row says otherwise.
        19.02 fF. WWL into QB and Q 0.181 fF and 0.162 fF, VVDD 0.120 fF and
        0.050 fF.
    * - D4, D5, D7
-     - Clean-clone sign-off runs of commits e9772b7 and 7ab6888
+     - Clean-clone sign-off runs of commits e9772b7, 7ab6888 and e1e8322
      - coupling_over 1.96 %, coupling_under 4.70 %; wdrv_edge 0.69 ns at ss
        with the neighbour written opposite; read energy 0.869 pJ at tt
        (doc/notes/read-energy.md); sae_to_q 1.77 ns at ss.
@@ -450,6 +450,5 @@ the decoder, delay line and control as schematics unless a row says otherwise.
      - Clean-clone ``make check`` of commit ec39e66
      - 172 CPU-minutes and 28 minutes of wall time on 8 cores.
    * - D16
-     - Clean-clone ``make check`` of commit 7ab6888 (redrawn core)
-     - 181 CPU-minutes and 28 minutes of wall time on 8 cores, shared with
-       the solver cross-check at a lower priority.
+     - Clean-clone ``make check`` of commit e1e8322 (redrawn core)
+     - 167 CPU-minutes and 25 minutes of wall time on 8 cores.

@@ -82,9 +82,11 @@ harder into QB than into Q (against 20 %). Both are listed in `signoff/pending`.
 
 ## 2 Results
 
-The figures below come from the sign-off run that `make check` made on a clean clone of commit 7ab6888 (`signoff run`
-on every configuration in `signoff/`), on the redrawn core; the run of commit e9772b7 gave the same figures. "Mixed" marks runs of the drawn bitcell, sense column and
-write driver extracted together with the decoder, delay line and control as schematics. The models configuration
+The figures below come from the sign-off run that `make check` made on a clean clone of commit e1e8322 (`signoff run`
+on every configuration in `signoff/`), on the redrawn core; the runs of commits e9772b7 and 7ab6888 gave the same
+figures. "Mixed"
+marks runs of the drawn bitcell, sense column and write driver extracted together with the decoder, delay line and
+control as schematics. The models configuration
 dabram ended SIGNOFF PASS on all 24 rows and all four planted faults, and so did dabram_bitcell, dabram_core,
 dabram_sense and dabram_wdrv. Every whole-macro bench runs at trim code 001, the code that the trim search keeps at
 every corner.
@@ -248,10 +250,10 @@ CORNER=tt`. Longer runs are kept out of CI and recorded in `doc/`:
 
 ## 6 Bench CPU time
 
-The clean-clone `make check` of commit 7ab6888 printed 10,777 s of user and 78 s of system CPU time (181 CPU-minutes)
-and 1,679 s of wall time on this machine's 8 cores, shared with the solver cross-check running at a lower priority,
-which is about 90 minutes on 2 cores before sharing. The run of commit e9772b7 printed 190 CPU-minutes, shared the
-same way. The clean-clone run of the first core (commit ec39e66) printed
+The clean-clone `make check` of commit e1e8322 printed 9,987 s of user and 58 s of system CPU time (167 CPU-minutes)
+and 1,495 s of wall time on this machine's 8 cores with nothing else running, which is about 84 minutes on 2 cores.
+The runs of commits e9772b7 and 7ab6888, which shared the cores with the solver cross-check at a lower priority,
+printed 190 and 181 CPU-minutes. The clean-clone run of the first core (commit ec39e66) printed
 172 CPU-minutes; the redrawn core adds the coupling bench (seconds), a second column of cells and sense leaf in the
 driver's bench, and a second layout fault, whose rerun of the rule script takes seconds. The rows below were timed on
 the first core. The function, write and sedelay rows were read from that run's simulator processes, sampled every

@@ -86,7 +86,7 @@ READ_X, READ_Y = 3135, 775
 PMOS_Y = 1820
 TRACK_Y = {"RWL": 490, "WWL": 1160, "VVDD": 2070}
 BITLINE_X = {"WBL": 410, "WBLB": 2980, "RBL": 4815}
-ACROSS, UPRIGHT, TALL = (290, 210), (210, 290), (210, 430)
+ACROSS, UPRIGHT, TALL, SQUARE = (290, 210), (210, 290), (210, 430), (310, 310)
 
 
 def mirror_x(x):
@@ -305,7 +305,6 @@ def draw_wdrv():
 # the input stack, because RBL and SAEB hold the Metal2 under it.
 TRACK = {"SAEDB": 2175, "SAED": 3265, "SAEB": 3880}
 SB_X = 3900
-ACROSS, UPRIGHT, SQUARE = (290, 210), (210, 290), (310, 310)
 STRAP = {"VDD": 4550, "VSS": 4985}
 # The slices are drawn in the first core's coordinates and placed 280 nm to
 # the right, which opens the WBL track on the left.

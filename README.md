@@ -140,7 +140,7 @@ SAE is the fringe at the two ends of each sense leaf's SAE line, which the leaf 
 not.
 
 The redrawn core compares with the first as follows, both from clean-clone sign-off runs (the first core from
-commit ec39e66).
+commit ec39e66, the redrawn core from commit e1e8322).
 
 | Row | First core | Redrawn core |
 |---|---|---|

@@ -75,3 +75,9 @@ shorter with the capacitors times 1.1 (15.035 ns) than in the sign-off run with 
 bitline trip moved 0.13 ns later, as expected, but SAE came 0.06 ns earlier (13.362 ns against 13.421 ns after CLK at
 0 C, code 001 in both). The delay line is a schematic and its wire loads are the same in both runs, so the earlier SAE
 is not explained by the scaled leaves; it was not looked into further.
+
+The first pass of the record script printed read_access, sense_margin and write_time as failed at both corners,
+because signoff labels a run "schematic" whenever any block in it is one, as the decoder, delay line and control are
+in those benches, and the script took that label to mean that the leaves were not the scaled copies. The script now
+accepts that label and checks the leaves' scaling from the netlists in the run folder (1.1000 and 0.9000 of Magic's
+capacitance in every leaf), which it did before as well.

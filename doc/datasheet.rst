@@ -58,7 +58,8 @@ The macro and its self-test wrapper have the following pins. All inputs are samp
        user.
    * - TEST_START
      - in
-     - A rising edge starts the self-test. It is ignored while a test runs.
+     - A rising edge starts the self-test once TEST_START has been low at a rising CLK edge after RST_N is released.
+       A rise before that edge, like a level held high through reset, starts none. It is ignored while a test runs.
    * - TEST_DONE
      - out
      - High once the test has ended, until the next test starts.

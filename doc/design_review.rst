@@ -11,7 +11,7 @@ cases R1 to R8. A second review added the cases S1 to S5, which were then
 simulated on the first transistor-level cut where a circuit existed. The first
 cut itself was then reviewed with the revised plan, which added the cases L1
 to L8, and the drawn macro with its model and self-test added the cases D1
-to D16, of which D1 to D7 and D13 to D16 are listed here. Each case
+to D17, of which D1 to D7 and D13 to D17 are listed here. Each case
 below gives the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. Runs named here are recorded in section 3.
 
@@ -298,6 +298,12 @@ The table below lists every case of the reviews.
      - The model bench runs the sense deck without its lead bisection,
        which the model does not use.
      - The CPU time of ``make check`` in the README.
+   * - D17
+     - The documents said any rising TEST_START edge starts the self-test; a
+       rise before the first rising CLK edge after reset starts none.
+     - serious
+     - README, datasheet and trim procedure state the rule.
+     - No run; logic unchanged.
 
 3 Recorded runs
 ===============

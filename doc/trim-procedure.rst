@@ -36,7 +36,8 @@ The search runs under the following conditions.
 3 Procedure
 -----------
 
-1. Power the macro at 0.8 V and hold RST_N low for at least two CLK cycles, then release it.
+1. Power the macro at 0.8 V and hold RST_N low for at least two CLK cycles, then release it, with TEST_START held
+   low for at least one rising CLK edge after the release.
 2. Set TRIM to 000.
 3. Raise TEST_START for one cycle and wait for TEST_DONE, at most 1,000 cycles. Read TEST_PASS.
 4. If TEST_PASS is low, step TRIM up by one and repeat step 3. If TEST_PASS is high, the code is the first passing

@@ -194,7 +194,7 @@ rising edge. The wrapper adds the following pins.
 | Pin | Dir | Function |
 |---|---|---|
 | RST_N | in | Active-low reset, asserted asynchronously. Clears the controller, holds TEST_DONE and TEST_PASS low and gives the macro pins to the user |
-| TEST_START | in | A rising edge starts a test. It is ignored while a test runs, and a level held high through reset starts none |
+| TEST_START | in | A rising edge starts the self-test once TEST_START has been low at a rising CLK edge after RST_N is released. A rise before that edge, like a level held high through reset, starts none. It is ignored while a test runs |
 | TEST_DONE | out | Rises when the test ends and stays high until the next test starts |
 | TEST_PASS | out | High with TEST_DONE when every read of the test matched |
 
